@@ -1,0 +1,48 @@
+# Pohdem build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(or $(HOME),/tmp)
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all chain tools-test signoff test clean
+
+all: $(NETLISTS) $(STIMULI)
+
+# Netlist one leaf cell
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(XSCHEM_HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Write the GFSK stimuli
+build/stim/chain_2mv.spice: tools/gfsk.tcl
+	tclsh tools/gfsk.tcl -out $@
+
+build/stim/chain_6mv_faded.spice: tools/gfsk.tcl
+	tclsh tools/gfsk.tcl -fade 1 -out $@
+
+# Run the whole chain at typical
+chain: all
+	signoff sim signoff/pohdem.toml chain_2mv --corner tt
+
+tools-test:
+	tclsh tests/all.tcl
+
+# Sign off every configuration, then print what stays open
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+test: all tools-test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,140 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Oguey-Aebischer current reference} 0 -260 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 -160 0 0 {name=p2 lab=VSS}
+C {devices/opin.sym} -200 -120 0 0 {name=p3 lab=PB}
+C {devices/opin.sym} -200 -80 0 0 {name=p4 lab=IB_LIM}
+C {devices/opin.sym} -200 -40 0 0 {name=p5 lab=IB_DBL}
+C {devices/opin.sym} -200 0 0 0 {name=p6 lab=IB_LPF}
+C {devices/opin.sym} -200 40 0 0 {name=p7 lab=IB_SLC}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MP1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {unit mirror W/L 2/8, long L for output resistance; PB is the unit gate for every mirror in the core} 270 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 0 0 0 {name=MP2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 640 30 0 1 {name=l5 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 600 0 0 0 {name=l6 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 640 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {same as MP1} 690 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 0 0 0 {name=MP3 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 30 0 1 {name=l9 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1060 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
+T {same as MP1} 1110 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MC1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -30 0 1 {name=l13 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 1440 0 0 0 {name=l14 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 1480 30 0 1 {name=l15 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 1480 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {cascode keeps MN1 drain fixed against supply} 1530 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 0 0 0 {name=MN1 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -30 0 1 {name=l17 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 1860 0 0 0 {name=l18 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 1900 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {weak inversion, S = 16} 1950 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=MC2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l21 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 180 260 0 0 {name=l22 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 220 290 0 1 {name=l23 sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 220 260 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {cascode keeps MN2 drain fixed against supply} 270 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 260 0 0 {name=MN2 L=1 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 230 0 1 {name=l25 sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 600 260 0 0 {name=l26 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 640 290 0 1 {name=l27 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 640 260 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {K = 8 against MN1 sets the drop across MN3} 690 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 260 0 0 {name=MN3 L=5 W=0.95 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 230 0 1 {name=l29 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1020 260 0 0 {name=l30 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 1060 290 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 260 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {triode device in place of the resistor; W trims Iu} 1110 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 260 0 0 {name=MN4 L=10 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 230 0 1 {name=l33 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 1440 260 0 0 {name=l34 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 1480 290 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 260 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {strong inversion diode that biases the gate of MN3} 1530 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 260 0 0 {name=MS4 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 290 0 1 {name=l37 sig_type=std_logic lab=S1}
+C {devices/lab_pin.sym} 1860 260 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 230 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1900 260 0 1 {name=l40 sig_type=std_logic lab=VDD}
+T {start-up pull-up, two long devices keep it near 0.1 uA} 1950 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 520 0 0 {name=MS1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 550 0 1 {name=l41 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 180 520 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 490 0 1 {name=l43 sig_type=std_logic lab=S1}
+C {devices/lab_pin.sym} 220 520 0 1 {name=l44 sig_type=std_logic lab=VDD}
+T {same as MS4} 270 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 520 0 0 {name=MS2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 490 0 1 {name=l45 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 600 520 0 0 {name=l46 sig_type=std_logic lab=H}
+C {devices/lab_pin.sym} 640 550 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 520 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {sinks many times the pull-up once the loop runs} 690 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 520 0 0 {name=MS3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 490 0 1 {name=l49 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1020 520 0 0 {name=l50 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 1060 550 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 520 0 1 {name=l52 sig_type=std_logic lab=VSS}
+T {start-up device: pulls PB down until H turns the cascodes on} 1110 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 520 0 0 {name=MOLIMA L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1480 550 0 1 {name=l53 sig_type=std_logic lab=IB_LIM}
+C {devices/lab_pin.sym} 1440 520 0 0 {name=l54 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1480 490 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1480 520 0 1 {name=l56 sig_type=std_logic lab=VDD}
+T {two unit devices per output} 1530 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 520 0 0 {name=MOLIMB L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1900 550 0 1 {name=l57 sig_type=std_logic lab=IB_LIM}
+C {devices/lab_pin.sym} 1860 520 0 0 {name=l58 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1900 490 0 1 {name=l59 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1900 520 0 1 {name=l60 sig_type=std_logic lab=VDD}
+T {same as MOLIMA} 1950 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 780 0 0 {name=MODBLA L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 810 0 1 {name=l61 sig_type=std_logic lab=IB_DBL}
+C {devices/lab_pin.sym} 180 780 0 0 {name=l62 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 220 750 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 780 0 1 {name=l64 sig_type=std_logic lab=VDD}
+T {two unit devices per output} 270 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 780 0 0 {name=MODBLB L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 640 810 0 1 {name=l65 sig_type=std_logic lab=IB_DBL}
+C {devices/lab_pin.sym} 600 780 0 0 {name=l66 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 640 750 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 640 780 0 1 {name=l68 sig_type=std_logic lab=VDD}
+T {same as MODBLA} 690 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 780 0 0 {name=MOLPFA L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 810 0 1 {name=l69 sig_type=std_logic lab=IB_LPF}
+C {devices/lab_pin.sym} 1020 780 0 0 {name=l70 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1060 750 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1060 780 0 1 {name=l72 sig_type=std_logic lab=VDD}
+T {two unit devices per output} 1110 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 780 0 0 {name=MOLPFB L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1480 810 0 1 {name=l73 sig_type=std_logic lab=IB_LPF}
+C {devices/lab_pin.sym} 1440 780 0 0 {name=l74 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1480 750 0 1 {name=l75 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1480 780 0 1 {name=l76 sig_type=std_logic lab=VDD}
+T {same as MOLPFA} 1530 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 780 0 0 {name=MOSLCA L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1900 810 0 1 {name=l77 sig_type=std_logic lab=IB_SLC}
+C {devices/lab_pin.sym} 1860 780 0 0 {name=l78 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1900 750 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1900 780 0 1 {name=l80 sig_type=std_logic lab=VDD}
+T {two unit devices per output} 1950 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1040 0 0 {name=MOSLCB L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 1070 0 1 {name=l81 sig_type=std_logic lab=IB_SLC}
+C {devices/lab_pin.sym} 180 1040 0 0 {name=l82 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 220 1010 0 1 {name=l83 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 1040 0 1 {name=l84 sig_type=std_logic lab=VDD}
+T {same as MOSLCA} 270 1000 0 0 0.2 0.2 {}

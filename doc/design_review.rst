@@ -1,0 +1,75 @@
+Design review
+=============
+
+The plan of Pohdem was read by reviewers who had only the specification and the plan, and each
+finding below was worked through by hand on a concrete case. A second round of cases came later,
+also from reading the plan, and each was then run on the blocks as built. The table keeps the
+failing case, its severity, what was done about it and the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The limiter's offset loop fed back through the input resistors puts the coupling pole
+       next to the averaging pole. Crossover lands at 150 to 340 kHz with 13 to 45 degrees of
+       phase margin at rest, when the comparator is linear and A0 is at least 3600.
+     - serious
+     - The averages drive a correction pair of about 2 % of the first stage's gm, whose currents
+       sum in its loads. The signal gates are biased through fixed resistors outside the loop,
+       and the averaging corner is near 2 kHz.
+     - row limiter_loop_pm (bench limiter_loop_pm, every corner), row limiter_duty (20 seeds at
+       every corner)
+   * - R2
+     - At ff_hot the filter corner moves to about 510 kHz, so 5 mV peak-to-peak of the 3.8 MHz
+       line and up to 7 mV of the 2 MHz line from a 45 % limiter duty reach the slicer. A
+       hysteresis of 4 to 8 mV chatters at transitions while bit-centre samples still pass.
+     - serious
+     - Hysteresis of 10 to 14 mV in total at its smallest corner, limiter duty aimed at 50 ±2 %,
+       and every DATA transition beyond the pattern's seven counts as a bit error.
+     - rows chain_typ_2mv, chain_faded_6mv and chain_2mv_all (tools/biterrors.tcl counts the
+       extra transitions), project row slicer_hysteresis
+   * - R3
+     - With a 1 us supply ramp, coupling through the mirrors can start the Oguey-Aebischer loop
+       alone, so a start-up device that never fires still passes.
+     - serious
+     - The startup bench runs a 1 us and a 1 ms ramp from 0 V, times from the end of the ramp
+       and prints the worse. The bias outputs carry the other blocks' input mirrors.
+     - rows ref_startup and vth_startup (ss_cold and ff_hot at -40 and 85 C), planted fault
+       ref_startup_dead
+   * - R4
+     - The operating point has no IF, so demod starts at the idle level of PULSE_B. The
+       threshold RC integrates that step and is still 13 to 33 mV off after the lead-in.
+     - serious
+     - The chain testbench first runs the unmodulated IF, then starts the pattern run with the
+       limiter's averaging nodes, demod and the threshold at that run's settled values. It
+       prints thr_err_mv.
+     - project rows chain_2mv_threshold and chain_faded_threshold (within ±2 mV)
+   * - R5
+     - Budgets at the slow corner used the nominal pulse. With 45 % duty and +10 % drift the
+       recovery is 69 ns and demod falls to 0.64 V, under the 0.68 V input window.
+     - minor
+     - Recovery budget of 65 ns, and filter and slicer input pairs with wide tails. The limit
+       was moved further by case S3 below.
+     - case S3
+   * - R6
+     - With default code 100 the trim reaches only -33 % to +25 %.
+     - minor
+     - Default code 011 with Iu = 10 uA / 11, so codes span 8 to 15 units.
+     - row oneshot_drift at TRIM = 011
+   * - R7
+     - 1.1 pF charged to 0.9 V at 10 uA is already 99 ns before the comparator and latch delay.
+     - minor
+     - About 1.0 pF, so that ramp and delay make 100 ns at typical.
+     - row oneshot_drift (pw_ns)
+   * - R8
+     - An adaptive threshold with a 40 us time constant moves 46 to 55 % of half the eye over
+       a 3-bit run.
+     - minor
+     - Time constant of 65 us nominal (about 3.3 Mohm and 20 pF), 51 to 80 us over corners.
+     - row chain_faded_6mv at every corner

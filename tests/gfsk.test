@@ -1,0 +1,136 @@
+# GFSK stimulus tests
+
+package require tcltest
+namespace import ::tcltest::*
+file mkdir [file join [pwd] build tests]
+configure -tmpdir [file join [pwd] build tests] {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools gfsk.tcl]
+set scratch [makeDirectory gfsk_scratch]
+
+# Read a PWL source back from the written file
+proc read_source {path name} {
+    set channel [open $path r]
+    set points {}
+    set inside 0
+    while {[gets $channel line] >= 0} {
+        if {[string match "$name *PWL(" $line]} {
+            set inside 1
+        } elseif {$inside && $line eq "+ )"} {
+            break
+        } elseif {$inside} {
+            lappend points {*}[lrange $line 1 end]
+        }
+    }
+    close $channel
+    return $points
+}
+
+proc frequency_at {points t} {
+    set step [expr {[lindex $points 2] - [lindex $points 0]}]
+    set index [expr {int(round($t / $step))}]
+    set before [lindex $points [expr {2 * ($index - 1) + 1}]]
+    set after [lindex $points [expr {2 * ($index + 1) + 1}]]
+    return [expr {($after - $before) / (2.0 * $step) / (2.0 * acos(-1))}]
+}
+
+test pulse-peak {BT 0.5 frequency pulse peaks at erf(1.3341)} -body {
+    format %.4f [gfsk::pulse 0.0 8.333e-6 0.5]
+} -result 0.9408
+
+test pulse-neighbour {one bit away the pulse has fallen to 0.030} -body {
+    format %.3f [gfsk::pulse 8.333e-6 8.333e-6 0.5]
+} -result 0.030
+
+# Expected deviation at each centre from the bit and its two neighbours
+test bit-centres {frequency at every bit centre of the written file} -setup {
+    set path [file join $scratch centres.spice]
+    set config [gfsk::options [list -out $path -bits 101011100010]]
+    gfsk::write $config
+    set points [read_source $path Vphase]
+} -body {
+    set bits 101011100010
+    set period [expr {1 / 120e3}]
+    set centre [gfsk::pulse 0.0 $period 0.5]
+    set side [gfsk::pulse $period $period 0.5]
+    set misses {}
+    for {set index 0} {$index < 12} {incr index} {
+        set symbol [expr {[string index $bits $index] ? 1 : -1}]
+        set left [expr {$index == 0 ? 0 : ([string index $bits $index-1] ? 1 : -1)}]
+        set right [expr {$index == 11 ? $symbol : ([string index $bits $index+1] ? 1 : -1)}]
+        set expected [expr {100e3 * ($symbol * $centre + ($left + $right) * $side)}]
+        set measured [frequency_at $points [expr {5e-6 + ($index + 0.5) * $period}]]
+        if {abs($measured - $expected) > 1e3} {
+            lappend misses [list $index $expected $measured]
+        }
+    }
+    set misses
+} -result {}
+
+test long-run {a long run of ones reaches the full deviation} -setup {
+    set path [file join $scratch ones.spice]
+    gfsk::write [gfsk::options [list -out $path -bits 0111111]]
+} -body {
+    set points [read_source $path Vphase]
+    set value [frequency_at $points [expr {5e-6 + 4.5 / 120e3}]]
+    expr {abs($value - 100e3) < 200}
+} -result 1
+
+test lead-in {the carrier is unmodulated well before the first bit} -setup {
+    set path [file join $scratch lead.spice]
+    gfsk::write [gfsk::options [list -out $path -lead 20e-6]]
+} -body {
+    set points [read_source $path Vphase]
+    expr {abs([frequency_at $points 2e-6]) < 10}
+} -result 1
+
+test fade-depth {the fade falls to half amplitude half a fade period in} -body {
+    set config [gfsk::options {-fade 1}]
+    list [format %.3f [gfsk::envelope $config 0.0]] [format %.3f [gfsk::envelope $config [expr {0.5 / 36e3}]]] \
+        [format %.3f [gfsk::envelope $config [expr {1.0 / 36e3}]]]
+} -result {1.000 0.500 1.000}
+
+test no-fade {without the fade the envelope is flat} -body {
+    gfsk::envelope [gfsk::options {}] 1e-5
+} -result 1.0
+
+test envelope-written {the written envelope source follows the fade} -setup {
+    set path [file join $scratch fade.spice]
+    gfsk::write [gfsk::options [list -out $path -fade 1]]
+} -body {
+    set points [read_source $path Venvelope]
+    set values {}
+    foreach {t value} $points {
+        lappend values $value
+    }
+    list [format %.2f [tcl::mathfunc::min {*}$values]] [format %.2f [tcl::mathfunc::max {*}$values]]
+} -result {0.50 1.00}
+
+test garbled-pattern {a pattern with other characters fails} -body {
+    gfsk::options {-bits 10x1}
+} -returnCodes error -result {pattern '10x1' must be a string of 0 and 1}
+
+test missing-value {an option without a value fails} -body {
+    gfsk::options {-out}
+} -returnCodes error -result {option -out has no value}
+
+test unknown-option {an unknown option fails} -body {
+    gfsk::options {-baud 1}
+} -returnCodes error -match glob -result {unknown option -baud*}
+
+test bad-number {a negative rate fails} -body {
+    gfsk::options {-rate -5}
+} -returnCodes error -result {-rate must be a positive number, not '-5'}
+
+test no-output {writing without -out fails} -body {
+    gfsk::write [gfsk::options {}]
+} -returnCodes error -result {no output file given (-out FILE)}
+
+test command-fails {the command exits 1 with a message on a garbled pattern} -body {
+    set code [catch {exec [info nameofexecutable] [file join $root tools gfsk.tcl] -bits 1a0 -out [file join $scratch x.spice]} message]
+    list $code [string match *must\ be\ a\ string* $message]
+} -result {1 1}
+
+removeDirectory gfsk_scratch
+cleanupTests
