@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain tools-test signoff test clean
+.PHONY: all chain chain-mismatch tools-test signoff test clean
 
 all: $(NETLISTS) $(STIMULI)
 
@@ -29,6 +29,15 @@ build/stim/chain_6mv_faded.spice: tools/gfsk.tcl
 # Run the whole chain at typical
 chain: all
 	signoff sim signoff/pohdem.toml chain_2mv --corner tt
+	@cat build/signoff/pohdem.sim.chain_2mv/spec/chain_2mv/tt/post.log
+
+# Run both chain benches with two mismatch seeds at every corner, outside CI
+chain-mismatch: all
+	@for corner in tt ss_cold ff_hot; do \
+	    for bench in chain_2mv chain_6mv_faded; do \
+	        signoff sim signoff/pohdem.toml $$bench --corner $$corner --samples 2 || exit 1; \
+	    done; \
+	done
 
 tools-test:
 	tclsh tests/all.tcl

@@ -1,5 +1,7 @@
 One-shot pulse width drift
 .include blocks/oneshot_core.spice
+.include blocks/lpf.spice
+.include blocks/slicer.spice
 
 VDD VDD 0 {vdd}
 VHALF half 0 {vdd/2}
@@ -7,20 +9,21 @@ Xcore VDD 0 trig 0 VDD VDD pulse_b iblim ibdbl iblpf ibslc oneshot_core
 
 * trim at the default code 011 is set by the rails above
 
-* trigger stand-in
-VTS trigsrc 0 PULSE(0 {vdd} 1u 2n 2n 25n 250n)
-RTS trigsrc trig 2k
+* limiter output: a square wave at 2.1 MHz, the high symbol, driven by a logic gate
+* with the edges of the limiter's comparator; the doubler makes the triggers
+VSQ sq 0 PULSE(0 {vdd} 0.2u 1n 1n 237n 476n)
+Xdrive sq 0 0 VDD VDD sqb sky130_fd_sc_hd__inv_2
+Xdbl VDD 0 sqb trig ibdbl doubler
+CWT trig 0 10f
 
-* filter input estimate
-RLF pulse_b lpfin 30k
-CLF lpfin 0 10p
+* next stages: the filter, its slicer and the DATA load
+Xlpf VDD 0 pulse_b demod iblpf lpf
+Xslc VDD 0 demod data ibslc slicer
+Xload data 0 0 VDD VDD datab sky130_fd_sc_hd__inv_2
 CLW pulse_b 0 20f
 
-* bias loads
+* the limiter's bias input mirror
 XLIM iblim iblim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLDB ibdbl ibdbl 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLLP iblpf iblpf 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLSL ibslc ibslc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1
@@ -32,6 +35,7 @@ meas tran tfall when v(pulse_b)=v(half) fall=5
 meas tran trise when v(pulse_b)=v(half) rise=5
 let pwrun = (trise - tfall) * 1e9
 meas tran vthrun avg v(xcore.vth) from=1.5u to=2.4u
+* supply current of the core with the doubler, filter and slicer that it drives
 meas tran iddrun avg i(VDD) from=1.4u to=2.4u
 let iddrun = -iddrun * 1e6
 set pw_run = "$&pwrun"

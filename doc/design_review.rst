@@ -73,3 +73,38 @@ failing case, its severity, what was done about it and the test or run that now 
      - minor
      - Time constant of 65 us nominal (about 3.3 Mohm and 20 pF), 51 to 80 us over corners.
      - row chain_faded_6mv at every corner
+   * - S1
+     - Below pnp turn-on the threshold op-amp sees equal currents in equal resistors, so its
+       offset alone steers the loop. A start-up that releases on a node voltage can release
+       too early when cold, and Vth rests near 0.2 V. A startup testbench without mismatch
+       cannot show it.
+     - serious
+     - The start-up senses pnp current. The startup testbench counts a reference under 1 uA or
+       a Vth outside 0.6 to 1.2 V as never started, and runs with fixed-seed mismatch.
+     - project rows ref_startup_mismatch and vth_startup_mismatch (10 seeds, ss_cold and ff_hot
+       at -40 and 85 C)
+   * - S2
+     - Each limiter_duty sample starts without IF, where the loop holds nearly all of the
+       offset. With 6 mV of IF the loop gain falls to a few units and the correction settles
+       over tens of microseconds, so a short run reads a duty that is still moving.
+     - serious
+     - The testbench runs 120 us and prints settle_mv, the averaging-node difference against
+       the difference of the outputs' means over the periods it reads.
+     - project row limiter_settled (20 seeds at every corner, at most 1 mV)
+   * - S3
+     - The untrimmed pulse reaches 137 ns over process and the drift row allows +10 %, so the
+       slowest pulse is 151 ns. At 2.12 MHz and 1.62 V demod then sits at 0.58 V, below the
+       0.64 V that the filter and slicer inputs were budgeted for.
+     - serious
+     - The filter and slicer inputs use NMOS-lvt pairs with wide tails and are run at 0.58 V
+       at every corner, with a 151 ns pulse train at 2.12 MHz into the filter.
+     - project rows lpf_input_range, lpf_slow_pulse and slicer_input_range
+   * - S4
+     - Only the limiter was run with mismatch, and no budget held the slicer offset. At ff_hot
+       an isolated one after three ones peaks about 19 mV above the threshold, so half of a
+       14 mV hysteresis and a 3-sigma offset of 12 mV lose the bit.
+     - serious
+     - The eye budget at ff_hot holds 7 mV for half the hysteresis and 5 mV for the slicer
+       offset. The Allstot pair is 128/4 um, for about 0.65 mV of sigma.
+     - project row slicer_offset (20 seeds at every corner, within ±5 mV), and a recorded
+       chain run with mismatch at each corner (see the README)

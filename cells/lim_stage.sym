@@ -1,0 +1,35 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 -60 50 60 50 {}
+L 4 -60 -50 -60 50 {}
+L 4 60 -50 60 50 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=VDD dir=inout}
+L 4 60 -30 80 -30 {}
+T {VDD} 55 -36 0 1 0.2 0.2 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=VSS dir=inout}
+L 4 60 -10 80 -10 {}
+T {VSS} 55 -16 0 1 0.2 0.2 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=INP dir=in}
+L 4 -80 -30 -60 -30 {}
+T {INP} -55 -36 0 0 0.2 0.2 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=INN dir=in}
+L 4 -80 -10 -60 -10 {}
+T {INN} -55 -16 0 0 0.2 0.2 {}
+B 5 77.5 7.5 82.5 12.5 {name=OUTP dir=out}
+L 4 60 10 80 10 {}
+T {OUTP} 55 4 0 1 0.2 0.2 {}
+B 5 77.5 27.5 82.5 32.5 {name=OUTN dir=out}
+L 4 60 30 80 30 {}
+T {OUTN} 55 24 0 1 0.2 0.2 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=NB dir=in}
+L 4 -80 10 -60 10 {}
+T {NB} -55 4 0 0 0.2 0.2 {}
+T {@symname} -50 -70 0 0 0.25 0.25 {}
+T {@name} -50 55 0 0 0.2 0.2 {}

@@ -24,3 +24,54 @@ lengths are now set from simulated values.
 from 77 to 66 degrees at typical. This was kept, because the lowest margin anywhere is 62
 degrees. The lpf_pm testbench carries a copy of the network and a slicer on the op-amp side of
 the break, because a plain break would hide the load that sets the second pole.
+
+## One-shot core
+
+**The Oguey-Aebischer core did not fit the supply in its textbook form.** With both devices of
+the core in saturation the loop needs two stacked gate-source voltages, which the slow corner at
+1.62 V and -40 C does not leave. The core now runs MN4 in triode as the reference resistor and
+MN3 as the saturated device, the Oguey-Aebischer form, so one gate-source voltage and one
+drain-source drop of about 0.1 V set the current.
+
+**The start-up left the reference part-on.** The first start-up injected current until a node
+crossed a fixed level, and at some corners the loop settled in a state with part of its current.
+The injection now goes through series 0.42/20 um pfets, and the sensor that turns it off is gated
+by the node H, so it releases only when the loop carries its own current.
+
+**The threshold loop could rest in a false low state.** Below pnp turn-on both op-amp inputs see
+equal currents in equal resistors, so the op-amp's offset alone steers the loop, and an offset of
+the wrong sign holds Vth near 0.2 V. The start-up now senses the pnp current rather than a node
+voltage. The startup testbench marks a run as never started (1000 us) when the reference current
+is under 1 uA or Vth is outside 0.6 to 1.2 V, so a false state is judged against the correct
+operating point rather than the run's own last value.
+
+**At -40 C the start-up deadlocked.** At ss_cold the start-up device and the loop met in a state
+where neither could move PB. MS3 now pulls PB down directly while the loop is off.
+
+**The model cards stop at L = 20 um.** Longer devices fall outside the binned models and the run
+stops, so every long device is a series chain of devices of 20 um or less.
+
+**The op-amp's input pair left saturation at ff_hot.** With VEB down to 0.59 V at 85 C the NMOS
+pair went into triode. Its inputs now come from taps at 0.7 of the VEB resistors, and the loads
+are pfet_01v8_lvt.
+
+**Mismatch moved Vth by 6.5 % (one sigma).** The first op-amp pair was small. The pair is now
+16/4 um with loads of 4/8 um, and ten mismatch samples at ss_cold and ff_hot at both temperature
+ends give Vth from 0.729 to 1.026 V with every run in the correct state.
+
+## Limiter
+
+**The averaging resistor cost the offset loop its phase margin.** The first averaging network
+was about 3.3 Mohm of res_high_po_0p35 (eight 450 um segments) and 20 pF a side. The distributed
+capacitance of that long poly line adds phase lag near the 1 to 1.5 MHz crossover of the resting
+loop, and limiter_loop_pm gave 54.5, 36.8 and 68.1 degrees at tt, ss_cold and ff_hot. The line
+is now four segments (about 1.7 Mohm) with 40 pF a side, which keeps the 2 kHz corner and gives
+76.8, 69.0 and 81.7 degrees.
+
+**limiter_duty read the resting correction.** Each sample starts from an operating point without
+IF, where the resting loop gain of about 560 holds nearly all of the offset. With 6 mV of IF the
+loop gain falls to a few units and the correction settles with about 16 us, so a short run reads a
+duty that is still moving. The testbench now runs 120 us and prints settle_mv, the difference of
+the averaging nodes against the difference of the outputs' means over the ten periods it reads,
+which the project holds under 1 mV. The common mode of the two nodes is outside the loop and keeps
+the 67 us of the RC, so it is printed (avg_cm_mv) but not held.
