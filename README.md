@@ -32,10 +32,15 @@ IF_IN ──►[LIM]── lim_out ──►[DBL]── trig ──►[ONE-SHOT 
 | block | contents | leaf cells | current at tt |
 |---|---|---|---|
 | LIM | on-chip input coupling, a first stage with its offset-correction pair, two gain stages and a comparator with complementary outputs, each output averaged by about 1.7 Mohm and 40 pF | lim_first, lim_stage, lim_comp | 90 uA |
-| DBL | RC delay, common-source stage, inverter and transmission gates, a 19 to 25 ns trigger at each edge | doubler | 1 to 3 uA |
-| ONE-SHOT CORE | Oguey-Aebischer reference with start-up and the bias outputs of every block, Banba threshold, ramp comparator, reset-dominant latch, 3-bit current DAC | oa_ref, vth_gen, opamp_vth, os_comp, os_latch, trim_dac | 61 uA |
+| DBL | RC delay, common-source stage, inverter and transmission gates, a trigger of 19 to 32 ns at each edge over the three corners | doubler | 1.2 uA |
+| ONE-SHOT CORE | Oguey-Aebischer reference with start-up and the bias outputs of every block, Banba threshold, ramp comparator, reset-dominant latch, 3-bit current DAC | oa_ref, vth_gen, opamp_vth, os_comp, os_latch, trim_dac | about 50 uA |
 | LPF | third-order unity-gain Sallen-Key Butterworth at 400 kHz around a two-stage Miller op-amp | opamp_lpf | 45 uA |
 | SLC | Allstot hysteresis comparator against an RC mean of demod (3.3 Mohm and 20 pF, τ of 65 us) | allstot_comp | 6 uA |
+
+The block currents are schematic figures at tt from the benches limiter_duty (LIM and DBL),
+lpf_range (LPF) and slicer_hyst (SLC). No bench measures the core alone, so its figure is
+oneshot_drift's 102.4 uA for the core with the doubler, filter and slicer that it drives, less
+those three. The trigger widths are from limiter_duty at each corner.
 
 ## Ports
 
@@ -87,6 +92,10 @@ The project holds these rows of its own as well.
 | slicer_hysteresis_mismatch, 20 seeds | 10 to 24 mV | 12.7 to 16.8 mV | 10.9 to 15.8 mV | 10.5 to 13.3 mV | slicer_offset |
 | ref_startup_mismatch, 10 seeds | at most 20 us | | 7.70 us | 8.78 us | startup |
 | vth_startup_mismatch, 10 seeds | at most 20 us | | 1.12 us | 0.88 us | startup |
+
+limiter_duty_settling counts the first IF period as unsettled whatever its duty, so its
+least value is the end of that period, about 1.0 us. The figures above are at that floor, which
+means every later period lies within 48 to 52 %.
 
 The filter corner is 400.7, 335.5 and 492.9 kHz at tt, ss_cold and ff_hot, and the adaptive
 threshold's time constant is 65.0, 77.8 and 52.7 us (lpf_range and slicer_hyst).

@@ -56,7 +56,7 @@ pair went into triode. Its inputs now come from taps at 0.7 of the VEB resistors
 are pfet_01v8_lvt.
 
 **Mismatch moved Vth by 6.5 % (one sigma).** The first op-amp pair was small. The pair is now
-16/4 um with loads of 4/8 um, and ten mismatch samples at ss_cold and ff_hot at both temperature
+16/4 um with loads of 4/8 um, and ten mismatch samples of the startup testbench at ss_cold and ff_hot at both temperature
 ends give Vth from 0.729 to 1.026 V with every run in the correct state.
 
 ## Limiter
