@@ -4,6 +4,10 @@ package require Tcl 8.6
 
 namespace eval biterrors {}
 
+proc biterrors::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}]
+}
+
 # Read the pattern line that tools/gfsk.tcl writes into its stimulus
 proc biterrors::pattern {path} {
     if {![file readable $path]} {
@@ -15,7 +19,7 @@ proc biterrors::pattern {path} {
     if {![regexp -line {^\* pattern bits=([01]+) rate=(\S+) lead=(\S+)} $text -> bits rate lead]} {
         error "stimulus file $path has no pattern line"
     }
-    if {![string is double -strict $rate] || $rate <= 0 || ![string is double -strict $lead]} {
+    if {![finite $rate] || $rate <= 0 || ![finite $lead] || $lead < 0} {
         error "stimulus file $path has a garbled pattern line"
     }
     return [dict create bits $bits rate $rate lead $lead]
@@ -37,7 +41,7 @@ proc biterrors::waveform {path} {
         }
         set fields [regexp -all -inline {\S+} $line]
         lassign $fields t value
-        if {[llength $fields] < 2 || ![string is double -strict $t] || ![string is double -strict $value]} {
+        if {[llength $fields] < 2 || ![finite $t] || ![finite $value]} {
             close $channel
             error "waveform file $path line $number is not a time and a value: '$line'"
         }
@@ -58,6 +62,9 @@ proc biterrors::waveform {path} {
 proc biterrors::value_at {points t} {
     set previous_t [lindex $points 0]
     set previous_v [lindex $points 1]
+    if {$t < $previous_t} {
+        error "waveform starts at $previous_t s, after the time $t s"
+    }
     foreach {time value} $points {
         if {$time >= $t} {
             if {$time == $previous_t} {
@@ -68,41 +75,74 @@ proc biterrors::value_at {points t} {
         set previous_t $time
         set previous_v $value
     }
-    error "waveform ends at $previous_t s, before the sample at $t s"
+    error "waveform ends at $previous_t s, before the time $t s"
 }
 
-# Count threshold crossings between two times
-proc biterrors::transitions {points threshold from to} {
-    set count 0
-    set state {}
+# List every threshold crossing after a time as its time and direction (1 up, 0 down)
+proc biterrors::crossings {points threshold from} {
+    set result {}
+    set previous_t {}
+    set previous_v {}
     foreach {time value} $points {
-        if {$time < $from} {
-            set state [expr {$value > $threshold}]
+        if {$previous_t ne "" && $time > $from} {
+            set before [expr {$previous_v > $threshold}]
+            set now [expr {$value > $threshold}]
+            if {$now != $before} {
+                set crossing [expr {$previous_t + ($threshold - $previous_v) * ($time - $previous_t) / ($value - $previous_v)}]
+                if {$crossing >= $from} {
+                    lappend result $crossing $now
+                }
+            }
+        }
+        set previous_t $time
+        set previous_v $value
+    }
+    return $result
+}
+
+proc biterrors::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# Time each pattern transition by the first DATA edge of its direction from half a bit before it
+# to a bit after it, so that a shift of half a bit either way is still timed
+proc biterrors::latencies {pattern edges} {
+    set bits [dict get $pattern bits]
+    set period [expr {1.0 / [dict get $pattern rate]}]
+    set lead [dict get $pattern lead]
+    set result {}
+    for {set index 1} {$index < [string length $bits]} {incr index} {
+        set level [string index $bits $index]
+        if {$level eq [string index $bits $index-1]} {
             continue
         }
-        if {$time > $to} {
-            break
+        set boundary [expr {$lead + $index * $period}]
+        foreach {time direction} $edges {
+            if {$direction == $level && $time >= $boundary - $period / 2.0 && $time < $boundary + $period} {
+                lappend result [expr {$time - $boundary}]
+                break
+            }
         }
-        set now [expr {$value > $threshold}]
-        if {$state ne "" && $now != $state} {
-            incr count
-        }
-        set state $now
     }
-    return $count
+    return $result
 }
 
-# Compare samples at bit centre plus latency, and count extra transitions
+# Compare samples at bit centre plus latency, count DATA transitions from the end of the
+# lead to the end of the waveform against the pattern's, and time the edges
 proc biterrors::count {pattern points latency threshold} {
     set bits [dict get $pattern bits]
     set period [expr {1.0 / [dict get $pattern rate]}]
     set lead [dict get $pattern lead]
     set received ""
     set wrong 0
-    set times {}
     for {set index 0} {$index < [string length $bits]} {incr index} {
         set t [expr {$lead + ($index + 0.5) * $period + $latency}]
-        lappend times $t
         set sample [expr {[value_at $points $t] > $threshold}]
         append received $sample
         if {$sample != [string index $bits $index]} {
@@ -110,16 +150,29 @@ proc biterrors::count {pattern points latency threshold} {
         }
     }
 
+    # The level at the end of the lead counts as the bit before the first
+    set start [expr {[value_at $points $lead] > $threshold}]
     set expected 0
-    for {set index 1} {$index < [string length $bits]} {incr index} {
-        if {[string index $bits $index] ne [string index $bits [expr {$index - 1}]]} {
+    set previous $start
+    foreach bit [split $bits ""] {
+        if {$bit != $previous} {
             incr expected
         }
+        set previous $bit
     }
-    set seen [transitions $points $threshold [lindex $times 0] [lindex $times end]]
+    set edges [crossings $points $threshold $lead]
+    set seen [expr {[llength $edges] / 2}]
     set extra [expr {max(0, $seen - $expected)}]
-    return [dict create sent $bits received $received wrong $wrong \
-        transitions $seen expected $expected errors [expr {$wrong + $extra}]]
+
+    set timed [latencies $pattern $edges]
+    if {[llength $timed] == 0} {
+        set median {}
+    } else {
+        set median [median $timed]
+    }
+    return [dict create sent $bits received $received wrong $wrong start $start \
+        transitions $seen expected $expected errors [expr {$wrong + $extra}] \
+        latencies $timed latency $median]
 }
 
 proc biterrors::main {arguments} {
@@ -143,7 +196,7 @@ proc biterrors::main {arguments} {
             }
         }
         foreach flag {-latency -vdd} {
-            if {![string is double -strict [dict get $options $flag]]} {
+            if {![finite [dict get $options $flag]]} {
                 error "$flag must be a number"
             }
         }
@@ -151,7 +204,11 @@ proc biterrors::main {arguments} {
         if {[file pathtype $data] eq "relative" && [info exists ::env(SIGNOFF_DIR)]} {
             set data [file join $::env(SIGNOFF_DIR) $data]
         }
-        set result [count [pattern [dict get $options -stimulus]] [waveform $data] \
+        set pattern [pattern [dict get $options -stimulus]]
+        if {![regexp {01|10} [dict get $pattern bits]]} {
+            error "pattern [dict get $pattern bits] has no transition to time"
+        }
+        set result [count $pattern [waveform $data] \
             [dict get $options -latency] [expr {[dict get $options -vdd] / 2.0}]]
     } message]} {
         puts stderr "biterrors: error: $message"
@@ -159,8 +216,19 @@ proc biterrors::main {arguments} {
     }
     puts "sent     [dict get $result sent]"
     puts "received [dict get $result received]"
-    puts "transitions [dict get $result transitions] (pattern [dict get $result expected])"
+    puts "transitions [dict get $result transitions] from the end of the lead\
+        (pattern [dict get $result expected], DATA at [dict get $result start] when the lead ends)"
     puts "bit_errors = [dict get $result errors]"
+    if {[dict get $result latency] eq ""} {
+        puts stderr "biterrors: error: no DATA edge within a bit of any pattern transition"
+        exit 1
+    }
+    set edges {}
+    foreach value [dict get $result latencies] {
+        lappend edges [format %.3f [expr {$value * 1e6}]]
+    }
+    puts "edge latencies (us) $edges"
+    puts "latency_us = [format %.4f [expr {[dict get $result latency] * 1e6}]]"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
