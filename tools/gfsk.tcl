@@ -159,6 +159,9 @@ proc gfsk::write {config} {
     puts $channel [format "* pattern bits=%s rate=%s lead=%s deviation=%s fade=%s end=%.9e" \
         [dict get $config bits] [dict get $config rate] [dict get $config lead] \
         [dict get $config deviation] [dict get $config fade] [duration $config]]
+    puts $channel [format ".csparam pattern_lead = %.9e" [dict get $config lead]]
+    puts $channel [format ".csparam pattern_bit = %.9e" [expr {1.0 / [dict get $config rate]}]]
+    puts $channel ".csparam pattern_count = [string length [dict get $config bits]]"
     puts $channel [join [pwl_lines Vphase phase $phase] \n]
     puts $channel [join [pwl_lines Venvelope envelope $envelope] \n]
     close $channel
