@@ -9,73 +9,282 @@
 
 .param fif=2e6 modulate=0
 .param avgp0=0 avgn0=0 demod0=0 thr0=0 sk1_0=0 sk2_0=0 sk3_0=0
+.csparam supply = {vdd}
 
 * supplies, the load's apart from the IP's
 vdd VDD 0 {vdd}
 vload VDDL 0 {vdd}
 
-* IF generator with a 1 kohm source
-bif if_source 0 V = {amp} * v(envelope) * sin(2 * pi * {fif} * time + {modulate} * v(phase))
+* IF generator with a 1 kohm source; the fade and the pattern only in the pattern run
+* The first half period has half the amplitude, so that the IF's running integral starts at
+* zero mean. A sine switched on at full amplitude leaves a DC step of amp/(w*RC) on the
+* limiter's input coupling, which settles over several microseconds and moves the limiter's
+* mean outputs meanwhile.
+bif if_source 0 V = {amp} * (time < 0.25u ? 0.5 : 1) * (1 + {modulate} * (v(envelope) - 1))
++ * sin(2 * pi * {fif} * time + {modulate} * v(phase))
 rsource if_source IF_IN 1k
 
 * IP, untrimmed (TRIM = 011), DATA loaded by an inverter
 xdut VDD 0 IF_IN 0 VDD VDD DATA pohdem
 xload DATA 0 0 VDDL VDDL data_b sky130_fd_sc_hd__inv_2
 
+* Slow nodes at their settled values. The limiter outputs start at their averages, so that
+* the averaging resistors carry no charge from the operating point without IF.
 .ic v(xdut.xlim.avgp)={avgp0} v(xdut.xlim.avgn)={avgn0}
+.ic v(xdut.lim_out)={avgp0} v(xdut.xlim.outn)={avgn0}
 .ic v(xdut.demod)={demod0} v(xdut.xslc.thr)={thr0}
 .ic v(xdut.xlpf.sk1)={sk1_0} v(xdut.xlpf.sk2)={sk2_0} v(xdut.xlpf.sk3)={sk3_0}
 
 .control
 set num_threads=1
 
-* start the settling run from the plain operating point
+* start the first settling piece from the plain operating point
 op
-let avgp_now = v(xdut.xlim.avgp)
-let avgn_now = v(xdut.xlim.avgn)
-let demod_now = v(xdut.demod)
-let thr_now = v(xdut.xslc.thr)
-let sk1_now = v(xdut.xlpf.sk1)
-let sk2_now = v(xdut.xlpf.sk2)
-let sk3_now = v(xdut.xlpf.sk3)
-alterparam avgp0 = $&avgp_now
-alterparam avgn0 = $&avgn_now
-alterparam demod0 = $&demod_now
-alterparam thr0 = $&thr_now
-alterparam sk1_0 = $&sk1_now
-alterparam sk2_0 = $&sk2_now
-alterparam sk3_0 = $&sk3_now
-reset
+let node = v(xdut.xlim.avgp)
+set avgp = "$&node"
+let node = v(xdut.xlim.avgn)
+set avgn = "$&node"
+let node = v(xdut.demod)
+set demod = "$&node"
+set thr = "$&node"
+let node = v(xdut.xlpf.sk1)
+set sk1 = "$&node"
+let node = v(xdut.xlpf.sk2)
+set sk2 = "$&node"
+let node = v(xdut.xlpf.sk3)
+set sk3 = "$&node"
 
-* settle with the unmodulated IF
-save v(xdut.xlim.avgp) v(xdut.xlim.avgn) v(xdut.demod) v(xdut.xlpf.sk1) v(xdut.xlpf.sk2) v(xdut.xlpf.sk3)
-tran 2n 20u
-meas tran demod_mean avg v(xdut.demod) from=17u to=20u
-meas tran sk1_mean avg v(xdut.xlpf.sk1) from=17u to=20u
-meas tran sk2_mean avg v(xdut.xlpf.sk2) from=17u to=20u
-meas tran sk3_mean avg v(xdut.xlpf.sk3) from=17u to=20u
-let last = length(time) - 1
-let avgp_now = v(xdut.xlim.avgp)[last]
-let avgn_now = v(xdut.xlim.avgn)[last]
-set settled = "$&demod_mean"
-alterparam avgp0 = $&avgp_now
-alterparam avgn0 = $&avgn_now
-alterparam demod0 = $&demod_mean
-alterparam thr0 = $&demod_mean
-alterparam sk1_0 = $&sk1_mean
-alterparam sk2_0 = $&sk2_mean
-alterparam sk3_0 = $&sk3_mean
+* Settle the slow nodes with short pieces of unmodulated IF. Each piece starts like the
+* pattern run's lead, from the operating point with the averaging nodes at a guess, and reads
+* the limiter outputs' mean less the nodes' mean over its last three IF periods. The guesses
+* of the nodes' difference and common mode are solved for zero residues by Newton steps on
+* slopes taken from the first pieces and updated by Broyden's rule. A plain fixed-point step
+* diverges, because the offset loop's gain is above 1 while the limiter switches, and the
+* common mode moves the difference's residue. The filter's nodes take the means of the last piece. The threshold takes the mean of
+* demod less its own shift over the piece, because demod is disturbed while the pulse train
+* starts from the operating point and the threshold's RC keeps that disturbance.
+set piece = 1
+repeat 6
+  alterparam avgp0 = $avgp
+  alterparam avgn0 = $avgn
+  alterparam demod0 = $demod
+  alterparam thr0 = $thr
+  alterparam sk1_0 = $sk1
+  alterparam sk2_0 = $sk2
+  alterparam sk3_0 = $sk3
+  reset
+  save xdut.lim_out xdut.xlim.outn xdut.xlim.avgp xdut.xlim.avgn xdut.demod xdut.xslc.thr xdut.xlpf.sk1 xdut.xlpf.sk2 xdut.xlpf.sk3
+  tran 2n 4.5u
+  meas tran m_out avg v(xdut.lim_out) from=3u to=4.5u
+  meas tran m_outn avg v(xdut.xlim.outn) from=3u to=4.5u
+  meas tran m_avgp avg v(xdut.xlim.avgp) from=3u to=4.5u
+  meas tran m_avgn avg v(xdut.xlim.avgn) from=3u to=4.5u
+  meas tran m_demod avg v(xdut.demod) from=3u to=4.5u
+  meas tran m_sk1 avg v(xdut.xlpf.sk1) from=3u to=4.5u
+  meas tran m_sk2 avg v(xdut.xlpf.sk2) from=3u to=4.5u
+  meas tran m_sk3 avg v(xdut.xlpf.sk3) from=3u to=4.5u
+  meas tran thr_end find v(xdut.xslc.thr) at=4.5u
+  let thr_mv = 1000 * (thr_end - m_demod)
+  echo "settling piece $piece: threshold ends $&thr_mv mV from the mean of demod"
+
+* residues of the difference and the common mode at this piece's guesses
+  let u_diff = $avgp - $avgn
+  let u_cm = ($avgp + $avgn) / 2
+  let f_diff = (m_out - m_outn) - (m_avgp - m_avgn)
+  let f_cm = (m_out + m_outn - m_avgp - m_avgn) / 2
+  let u_mv = 1000 * u_diff
+  let f_mv = 1000 * f_diff
+  let c_mv = 1000 * f_cm
+  echo "settling piece $piece: averaging difference from $&u_mv mV, residue $&f_mv mV, common-mode residue $&c_mv mV"
+
+* two pieces for the slopes, then Newton steps with Broyden updates of the slopes
+  let next_diff = u_diff
+  let next_cm = u_cm
+  if $piece = 1
+    set base_diff = "$&u_diff"
+    set base_cm = "$&u_cm"
+    set base_f_diff = "$&f_diff"
+    set base_f_cm = "$&f_cm"
+    let next_diff = u_diff + 2m
+  end
+  if $piece = 2
+    let j11 = (f_diff - $base_f_diff) / 2m
+    let j21 = (f_cm - $base_f_cm) / 2m
+    set j11 = "$&j11"
+    set j21 = "$&j21"
+    let next_diff = $base_diff
+    let next_cm = $base_cm + 10m
+  end
+  if $piece > 2
+    let j11 = $j11
+    let j21 = $j21
+    if $piece = 3
+      let j12 = (f_diff - $base_f_diff) / 10m
+      let j22 = (f_cm - $base_f_cm) / 10m
+      let u_diff = $base_diff
+      let u_cm = $base_cm
+      let f_diff = $base_f_diff
+      let f_cm = $base_f_cm
+    else
+      let j12 = $j12
+      let j22 = $j22
+      let s1 = u_diff - $base_diff
+      let s2 = u_cm - $base_cm
+      let r1 = (f_diff - $base_f_diff) - (j11 * s1 + j12 * s2)
+      let r2 = (f_cm - $base_f_cm) - (j21 * s1 + j22 * s2)
+      let norm = s1 * s1 + s2 * s2 + 1e-18
+      let j11 = j11 + r1 * s1 / norm
+      let j12 = j12 + r1 * s2 / norm
+      let j21 = j21 + r2 * s1 / norm
+      let j22 = j22 + r2 * s2 / norm
+    end
+    let det = j11 * j22 - j12 * j21
+    if abs(det) > 1e-9
+      let next_diff = u_diff - (j22 * f_diff - j12 * f_cm) / det
+      let next_cm = u_cm - (j11 * f_cm - j21 * f_diff) / det
+    end
+    set j11 = "$&j11"
+    set j12 = "$&j12"
+    set j21 = "$&j21"
+    set j22 = "$&j22"
+    set base_diff = "$&u_diff"
+    set base_cm = "$&u_cm"
+    set base_f_diff = "$&f_diff"
+    set base_f_cm = "$&f_cm"
+  end
+  let node = next_cm + next_diff / 2
+  set avgp = "$&node"
+  let node = next_cm - next_diff / 2
+  set avgn = "$&node"
+  let node = $thr + m_demod - thr_end
+  set thr = "$&node"
+  set demod = "$&m_demod"
+  set sk1 = "$&m_sk1"
+  set sk2 = "$&m_sk2"
+  set sk3 = "$&m_sk3"
+  let node = $piece + 1
+  set piece = "$&node"
+  destroy all
+end
+
+* send the pattern, every slow node starting at its settled value
+alterparam avgp0 = $avgp
+alterparam avgn0 = $avgn
+alterparam demod0 = $demod
+alterparam thr0 = $thr
+alterparam sk1_0 = $sk1
+alterparam sk2_0 = $sk2
+alterparam sk3_0 = $sk3
 alterparam modulate = 1
 reset
+save v(DATA) phase xdut.demod xdut.xslc.thr xdut.lim_out xdut.xlim.outn xdut.xlim.avgp xdut.xlim.avgn i(vdd)
+let t_stop = pattern_lead + pattern_count * pattern_bit - 1.5u
+tran 2n $&t_stop
 
-* send the pattern, the threshold starting at its settled value
-save v(DATA) v(xdut.demod) v(xdut.xslc.thr) i(vdd)
-tran 2n 103.5u
-meas tran idd avg i(vdd) from=0 to=103.5u
-meas tran thr_start find v(xdut.xslc.thr) at=5u
+* supply current over the whole run
+meas tran idd avg i(vdd) from=0 to=$&t_stop
 let idd_ua = -idd * 1e6
-let thr_err_mv = (thr_start - $settled) * 1000
 echo "idd_ua = $&idd_ua"
+
+* threshold at the first bit centre against the mean of demod over the preamble, from the
+* centre of bit 0 to the centre of bit 4 (two ones and two zeros), 0.8 us later for the filter
+let t_bit0 = pattern_lead + pattern_bit / 2
+let t_from = t_bit0 + 0.8u
+let t_to = t_from + 4 * pattern_bit
+meas tran thr_bit0 find v(xdut.xslc.thr) at=$&t_bit0
+meas tran demod_preamble avg v(xdut.demod) from=$&t_from to=$&t_to
+let thr_err_mv = 1000 * (thr_bit0 - demod_preamble)
 echo "thr_err_mv = $&thr_err_mv"
+
+* the same at the end of the lead, before the first bit pulls the threshold
+meas tran thr_lead find v(xdut.xslc.thr) at=$&pattern_lead
+let thr_lead_err_mv = 1000 * (thr_lead - demod_preamble)
+echo "thr_lead_err_mv = $&thr_lead_err_mv"
+
+* Averaging nodes against the limiter outputs over the whole IF periods of the preamble, which
+* starts at the first bit. Both sides are means, because at 2 mV the offset loop's gain of about
+* 20 makes the nodes follow each bit's frequency within a few microseconds, so a value at one
+* instant carries that response. A node still settling drifts, and the mean residue is then
+* about twice the start error.
+let vmid = supply / 2
+meas tran t_first when v(xdut.lim_out)=$&vmid rise=1 td=$&pattern_lead
+meas tran t_last when v(xdut.lim_out)=$&vmid rise=61 td=$&pattern_lead
+meas tran out_preamble avg v(xdut.lim_out) from=$&t_first to=$&t_last
+meas tran outn_preamble avg v(xdut.xlim.outn) from=$&t_first to=$&t_last
+meas tran avgp_preamble avg v(xdut.xlim.avgp) from=$&t_first to=$&t_last
+meas tran avgn_preamble avg v(xdut.xlim.avgn) from=$&t_first to=$&t_last
+let avg_err_mv = 1000 * ((avgp_preamble - avgn_preamble) - (out_preamble - outn_preamble))
+let avg_cm_err_mv = 1000 * ((avgp_preamble + avgn_preamble) - (out_preamble + outn_preamble)) / 2
+echo "avg_err_mv = $&avg_err_mv"
+echo "avg_cm_err_mv = $&avg_cm_err_mv"
+
+* the nodes' difference at the first bit centre, for the record
+meas tran avgp_bit0 find v(xdut.xlim.avgp) at=$&t_bit0
+meas tran avgn_bit0 find v(xdut.xlim.avgn) at=$&t_bit0
+let avg_bit0_err_mv = 1000 * ((avgp_bit0 - avgn_bit0) - (out_preamble - outn_preamble))
+echo "avg_bit0_err_mv = $&avg_bit0_err_mv"
+
+* Decision margins. Each bit's value is the sign of the stimulus phase slope at its centre.
+* DATA is 1 while demod lies below the threshold, so over a bit that DATA must switch to, the
+* peak of (thr - demod) toward the bit's level is its overdrive. Over the middle half of a bit
+* that repeats the one before, the peak the other way is the backswing. Windows are 0.8 us
+* late for the filter. The slicer switches when either reaches half its hysteresis.
+let error_v = v(xdut.xslc.thr) - v(xdut.demod)
+let overdrive = 10
+let backswing = -10
+let missing = 0
+let previous = -1
+let index = 0
+while index < pattern_count
+  let t_centre = pattern_lead + (index + 0.5) * pattern_bit
+  let t_before = t_centre - 50n
+  let t_after = t_centre + 50n
+  let phase_before = -1e9
+  let phase_after = -1e9
+  meas tran phase_before find v(phase) at=$&t_before
+  meas tran phase_after find v(phase) at=$&t_after
+  if phase_before = -1e9 or phase_after = -1e9
+    let missing = missing + 1
+  end
+  let level = phase_after gt phase_before
+  let sign = 2 * level - 1
+  let t_start = pattern_lead + index * pattern_bit + 0.8u
+  let t_end = t_start + pattern_bit
+  let t_quarter = t_start + pattern_bit / 4
+  let t_three = t_start + 3 * pattern_bit / 4
+  let peak_high = -1e9
+  let peak_low = 1e9
+  if level = previous
+    meas tran peak_high max error_v from=$&t_quarter to=$&t_three
+    meas tran peak_low min error_v from=$&t_quarter to=$&t_three
+    let wrong_way = -sign * ((1 - level) * peak_high + level * peak_low)
+    if peak_high = -1e9 or peak_low = 1e9
+      let missing = missing + 1
+    end
+    if wrong_way > backswing
+      let backswing = wrong_way
+    end
+  end
+  if index > 0 and level <> previous
+    meas tran peak_high max error_v from=$&t_start to=$&t_end
+    meas tran peak_low min error_v from=$&t_start to=$&t_end
+    let right_way = sign * (level * peak_high + (1 - level) * peak_low)
+    if peak_high = -1e9 or peak_low = 1e9
+      let missing = missing + 1
+    end
+    if right_way < overdrive
+      let overdrive = right_way
+    end
+  end
+  let previous = level
+  let index = index + 1
+end
+if missing = 0
+  let overdrive_mv = 1000 * overdrive
+  let backswing_mv = 1000 * backswing
+  echo "overdrive_mv = $&overdrive_mv"
+  echo "backswing_mv = $&backswing_mv"
+end
+
 wrdata data.txt v(DATA)
 .endc

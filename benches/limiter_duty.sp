@@ -3,6 +3,9 @@ Limiter duty cycle at 6 mV
 .include blocks/limiter.spice
 .include blocks/doubler.spice
 
+.param avgp0=0 avgn0=0
+.csparam supply = {vdd}
+
 VDD VDD 0 {vdd}
 
 * supply current sensing for each block
@@ -13,7 +16,10 @@ VSENSED VDD vdd_dbl 0
 Xref0 VDD 0 ref_pb ib ibd spare_lpf spare_slc oa_ref
 
 * IF through the source resistance
-VIF src 0 dc 0 sin(0 6m 2meg)
+* The first half period has half the amplitude, so that the IF's running integral starts at
+* zero mean. A sine switched on at full amplitude leaves a DC step of amp/(w*RC) on the input
+* coupling, which settles over several microseconds and moves the mean outputs meanwhile.
+BIF src 0 V = 6m * (time < 0.25u ? 0.5 : 1) * sin(2 * pi * 2e6 * time)
 RIF src in 1k
 
 XLIM vdd_lim 0 in out ib limiter
@@ -22,48 +28,142 @@ XLIM vdd_lim 0 in out ib limiter
 XDBL vdd_dbl 0 out trig ibd doubler
 CTRIG trig 0 20f
 
+* averaging nodes at a guess, and the outputs at the same values, so that the averaging
+* resistors carry no charge from the operating point without IF
+.ic v(xlim.avgp)={avgp0} v(xlim.avgn)={avgn0} v(out)={avgp0} v(xlim.outn)={avgn0}
+
 .control
 set num_threads=1
-save out trig vdd xlim.outn xlim.avgp xlim.avgn vsensel#branch vsensed#branch
 
-* The run starts from the operating point without IF, where the loop holds nearly all
-* of the offset. With 6 mV of IF the loop gain falls and the correction settles with
-* about 16 us, so 120 us leaves more than seven time constants.
-tran 0.5n 120.5u 0 0.5n
-let vmid = v(vdd)[0]/2
+* start the first settling piece from the plain operating point
+op
+let node = v(xlim.avgp)
+set avgp = "$&node"
+let node = v(xlim.avgn)
+set avgn = "$&node"
 
-* duty over the last ten IF periods
-let t_first = -1
-let t_last = -1
-let t_high = -1
-meas tran t_first when v(out)=$&vmid rise=1 td=115u
-meas tran t_last when v(out)=$&vmid rise=11 td=115u
-let high = v(out) gt $&vmid
-meas tran t_high integ high from=$&t_first to=$&t_last
-if t_first > 0 and t_last > t_first and t_high > 0
-  let duty = 100*t_high/(t_last-t_first)
-  echo "duty_pct = $&duty"
+* Settle the averaging nodes with short pieces of IF. Each piece starts like the final run,
+* from the operating point with the nodes at a guess, and reads the outputs' mean less the
+* nodes' mean over its last ten IF periods. The guesses of the nodes' difference and common
+* mode are solved for zero residues by Newton steps on slopes taken from the first pieces and
+* updated by Broyden's rule. A plain fixed-point step diverges, because the offset loop's gain
+* is above 1 while the limiter switches, and the common mode moves the difference's residue.
+set piece = 1
+repeat 6
+  alterparam avgp0 = $avgp
+  alterparam avgn0 = $avgn
+  reset
+  save out xlim.outn xlim.avgp xlim.avgn
+  tran 0.5n 7.1u 0 0.5n
+  meas tran m_out avg v(out) from=2u to=7u
+  meas tran m_outn avg v(xlim.outn) from=2u to=7u
+  meas tran m_avgp avg v(xlim.avgp) from=2u to=7u
+  meas tran m_avgn avg v(xlim.avgn) from=2u to=7u
+
+* residues of the difference and the common mode at this piece's guesses
+  let u_diff = $avgp - $avgn
+  let u_cm = ($avgp + $avgn) / 2
+  let f_diff = (m_out - m_outn) - (m_avgp - m_avgn)
+  let f_cm = (m_out + m_outn - m_avgp - m_avgn) / 2
+  let u_mv = 1000 * u_diff
+  let f_mv = 1000 * f_diff
+  let c_mv = 1000 * f_cm
+  echo "settling piece $piece: averaging difference from $&u_mv mV, residue $&f_mv mV, common-mode residue $&c_mv mV"
+
+* two pieces for the slopes, then Newton steps with Broyden updates of the slopes
+  let next_diff = u_diff
+  let next_cm = u_cm
+  if $piece = 1
+    set base_diff = "$&u_diff"
+    set base_cm = "$&u_cm"
+    set base_f_diff = "$&f_diff"
+    set base_f_cm = "$&f_cm"
+    let next_diff = u_diff + 2m
+  end
+  if $piece = 2
+    let j11 = (f_diff - $base_f_diff) / 2m
+    let j21 = (f_cm - $base_f_cm) / 2m
+    set j11 = "$&j11"
+    set j21 = "$&j21"
+    let next_diff = $base_diff
+    let next_cm = $base_cm + 10m
+  end
+  if $piece > 2
+    let j11 = $j11
+    let j21 = $j21
+    if $piece = 3
+      let j12 = (f_diff - $base_f_diff) / 10m
+      let j22 = (f_cm - $base_f_cm) / 10m
+      let u_diff = $base_diff
+      let u_cm = $base_cm
+      let f_diff = $base_f_diff
+      let f_cm = $base_f_cm
+    else
+      let j12 = $j12
+      let j22 = $j22
+      let s1 = u_diff - $base_diff
+      let s2 = u_cm - $base_cm
+      let r1 = (f_diff - $base_f_diff) - (j11 * s1 + j12 * s2)
+      let r2 = (f_cm - $base_f_cm) - (j21 * s1 + j22 * s2)
+      let norm = s1 * s1 + s2 * s2 + 1e-18
+      let j11 = j11 + r1 * s1 / norm
+      let j12 = j12 + r1 * s2 / norm
+      let j21 = j21 + r2 * s1 / norm
+      let j22 = j22 + r2 * s2 / norm
+    end
+    let det = j11 * j22 - j12 * j21
+    if abs(det) > 1e-9
+      let next_diff = u_diff - (j22 * f_diff - j12 * f_cm) / det
+      let next_cm = u_cm - (j11 * f_cm - j21 * f_diff) / det
+    end
+    set j11 = "$&j11"
+    set j12 = "$&j12"
+    set j21 = "$&j21"
+    set j22 = "$&j22"
+    set base_diff = "$&u_diff"
+    set base_cm = "$&u_cm"
+    set base_f_diff = "$&f_diff"
+    set base_f_cm = "$&f_cm"
+  end
+  let node = next_cm + next_diff / 2
+  set avgp = "$&node"
+  let node = next_cm - next_diff / 2
+  set avgn = "$&node"
+  let node = $piece + 1
+  set piece = "$&node"
+  destroy all
 end
 
-* settling: the difference of the averaging nodes against the difference of the outputs'
-* means over the same ten periods. Only the difference drives the correction pair; the
-* common mode of the two nodes is outside the loop and keeps the 67 us of the RC, which
-* moves no duty. At the loop gain of about 4 that 6 mV leaves, a residue of r moves the
-* duty by about 0.2*r/V from its settled value.
-let m_out = -1
-let m_outn = -1
-let m_avgp = -1
-let m_avgn = -1
+* Final run from the settled nodes, as long as a piece. The nodes no longer move, so the
+* outputs repeat every period.
+alterparam avgp0 = $avgp
+alterparam avgn0 = $avgn
+reset
+save out trig xlim.outn xlim.avgp xlim.avgn vsensel#branch vsensed#branch
+tran 0.5n 7.1u 0 0.5n
+let vmid = supply / 2
+
+* duty over ten IF periods from 2 us, the same periods as the pieces read
+meas tran t_first when v(out)=$&vmid rise=1 td=2u
+meas tran t_last when v(out)=$&vmid rise=11 td=2u
+let high = v(out) gt $&vmid
+meas tran t_high integ high from=$&t_first to=$&t_last
+let duty = 100 * t_high / (t_last - t_first)
+echo "duty_pct = $&duty"
+
+* Settling: the difference of the averaging nodes against the difference of the outputs'
+* means over the same ten periods, measured in this run and not in the pieces that chose
+* the nodes' values, which is the residue that still moves the nodes. At the loop gain of
+* about 4 that 6 mV leaves, a residue of r moves the duty by about 0.2*r/V from its settled
+* value.
 meas tran m_out avg v(out) from=$&t_first to=$&t_last
 meas tran m_outn avg v(xlim.outn) from=$&t_first to=$&t_last
 meas tran m_avgp avg v(xlim.avgp) from=$&t_first to=$&t_last
 meas tran m_avgn avg v(xlim.avgn) from=$&t_first to=$&t_last
-if m_out > 0 and m_outn > 0 and m_avgp > 0 and m_avgn > 0
-  let settle = 1000*abs((m_avgp-m_avgn)-(m_out-m_outn))
-  let avg_cm_mv = 1000*((m_avgp+m_avgn)-(m_out+m_outn))/2
-  echo "settle_mv = $&settle"
-  echo "avg_cm_mv = $&avg_cm_mv"
-end
+let settle = 1000 * abs((m_avgp - m_avgn) - (m_out - m_outn))
+let avg_cm_mv = 1000 * ((m_avgp + m_avgn) - (m_out + m_outn)) / 2
+echo "settle_mv = $&settle"
+echo "avg_cm_mv = $&avg_cm_mv"
 
 * trigger widths over the same ten periods
 let width_min = 1
@@ -73,12 +173,12 @@ let k = 1
 while k <= 20
   let t_up = -1
   let t_down = -1
-  meas tran t_up when v(trig)=$&vmid rise=$&k td=115u
+  meas tran t_up when v(trig)=$&vmid rise=$&k td=$&t_first
   meas tran t_down when v(trig)=$&vmid fall=1 td=$&t_up
   if t_up < 0 or t_down < t_up
     let failed = failed + 1
   else
-    let width = t_down-t_up
+    let width = t_down - t_up
     if width < width_min
       let width_min = width
     end
@@ -89,17 +189,17 @@ while k <= 20
   let k = k + 1
 end
 if failed = 0
-  let trig_min_ns = width_min*1e9
-  let trig_max_ns = width_max*1e9
+  let trig_min_ns = width_min * 1e9
+  let trig_max_ns = width_max * 1e9
   echo "trig_min_ns = $&trig_min_ns"
   echo "trig_max_ns = $&trig_max_ns"
 end
 
-* supply current of each block over the last 5 us
-meas tran i_lim avg vsensel#branch from=115u to=120u
-meas tran i_dbl avg vsensed#branch from=115u to=120u
-let idd_lim_ua = 1e6*i_lim
-let idd_dbl_ua = 1e6*i_dbl
+* supply current of each block over the same ten periods
+meas tran i_lim avg vsensel#branch from=$&t_first to=$&t_last
+meas tran i_dbl avg vsensed#branch from=$&t_first to=$&t_last
+let idd_lim_ua = 1e6 * i_lim
+let idd_dbl_ua = 1e6 * i_dbl
 echo "idd_lim_ua = $&idd_lim_ua"
 echo "idd_dbl_ua = $&idd_dbl_ua"
 .endc
