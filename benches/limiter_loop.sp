@@ -8,8 +8,9 @@ VDD VDD 0 {vdd}
 * bias from the reference, as in the core
 Xref0 VDD 0 ref_pb ib ibd spare_lpf spare_slc oa_ref
 
-* 2 mV IF from 2 us, the limiter resting before it
-VIF src 0 dc 0 sin(0 2m 2meg 2u)
+* IF of amp peak from 2 us, the limiter resting before it
+.param amp=2m
+VIF src 0 dc 0 sin(0 {amp} 2meg 2u)
 RIF src in 1k
 
 XLIM VDD 0 in out ib limiter
