@@ -6,10 +6,10 @@ XSCHEM_HOME := $(or $(HOME),/tmp)
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice
+STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/stim/chain_long_run.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain chain-mismatch tools-test signoff test clean
+.PHONY: all chain chain-mismatch chain-long-run tools-test signoff test clean
 
 all: $(NETLISTS) $(STIMULI)
 
@@ -26,6 +26,10 @@ build/stim/chain_2mv.spice: tools/gfsk.tcl
 build/stim/chain_6mv_faded.spice: tools/gfsk.tcl
 	tclsh tools/gfsk.tcl -fade 1 -out $@
 
+# Preamble, ten zeros, then 0101, for the adaptive threshold's longest run
+build/stim/chain_long_run.spice: tools/gfsk.tcl
+	tclsh tools/gfsk.tcl -bits 1010000000000101 -out $@
+
 # Run the whole chain at typical
 chain: all
 	signoff sim signoff/pohdem.toml chain_2mv --corner tt
@@ -38,6 +42,11 @@ chain-mismatch: all
 	        signoff sim signoff/pohdem.toml $$bench --corner $$corner --samples 2 || exit 1; \
 	    done; \
 	done
+
+# Run the chain with ten equal bits at the fast corner, outside CI
+chain-long-run: all
+	signoff sim crossings/crossings.toml chain_long_run --corner ff_hot -j 1 --out build/signoff/chain_long_run
+	@cat build/signoff/chain_long_run/spec/chain_long_run/ff_hot/post.log
 
 tools-test:
 	tclsh tests/all.tcl
