@@ -107,6 +107,24 @@ test envelope-written {the written envelope source follows the fade} -setup {
     list [format %.2f [tcl::mathfunc::min {*}$values]] [format %.2f [tcl::mathfunc::max {*}$values]]
 } -result {0.50 1.00}
 
+test control-parameters {the stimulus carries the lead, bit time and length for the deck} -setup {
+    set path [file join $scratch parameters.spice]
+    gfsk::write [gfsk::options [list -out $path -bits 1010000000000101 -lead 4e-6 -rate 100e3]]
+} -body {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach name {pattern_lead pattern_bit pattern_count} {
+        if {[regexp -line "^\\.csparam $name = (\\S+)\$" $text -> value]} {
+            lappend values [format %.4g $value]
+        } else {
+            lappend values missing
+        }
+    }
+    set values
+} -result {4e-06 1e-05 16}
+
 test garbled-pattern {a pattern with other characters fails} -body {
     gfsk::options {-bits 10x1}
 } -returnCodes error -result {pattern '10x1' must be a string of 0 and 1}
