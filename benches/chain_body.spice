@@ -54,15 +54,17 @@ set sk2 = "$&node"
 let node = v(xdut.xlpf.sk3)
 set sk3 = "$&node"
 
-* Settle the slow nodes with short pieces of unmodulated IF. Each piece starts like the
-* pattern run's lead, from the operating point with the averaging nodes at a guess, and reads
-* the limiter outputs' mean less the nodes' mean over its last three IF periods. The guesses
-* of the nodes' difference and common mode are solved for zero residues by Newton steps on
-* slopes taken from the first pieces and updated by Broyden's rule. A plain fixed-point step
-* diverges, because the offset loop's gain is above 1 while the limiter switches, and the
-* common mode moves the difference's residue. The filter's nodes take the means of the last piece. The threshold takes the mean of
-* demod less its own shift over the piece, because demod is disturbed while the pulse train
-* starts from the operating point and the threshold's RC keeps that disturbance.
+* Settle the slow nodes with 7 us pieces of unmodulated IF. Each piece starts like the
+* pattern run, from the operating point with the slow nodes at a guess, and reads the means
+* over its last three IF periods, after the filter has forgotten the start: at ss_cold it
+* still moves demod by 7 mV at 4.5 us.
+* The averaging nodes' difference and common mode are solved for zero residue (outputs' mean
+* less nodes' mean) by Newton steps on slopes taken from the first pieces and updated by
+* Broyden's rule. A plain fixed-point step diverges, because the offset loop's gain is above 1
+* while the limiter switches, and the common mode moves the difference's residue.
+* The filter's nodes take the means of the last piece. The threshold takes the mean of demod
+* less its own shift up to the end of the lead, because demod is disturbed while the pulse
+* train starts from the operating point and the threshold's RC keeps that disturbance.
 set piece = 1
 repeat 6
   alterparam avgp0 = $avgp
@@ -74,18 +76,18 @@ repeat 6
   alterparam sk3_0 = $sk3
   reset
   save xdut.lim_out xdut.xlim.outn xdut.xlim.avgp xdut.xlim.avgn xdut.demod xdut.xslc.thr xdut.xlpf.sk1 xdut.xlpf.sk2 xdut.xlpf.sk3
-  tran 2n 4.5u
-  meas tran m_out avg v(xdut.lim_out) from=3u to=4.5u
-  meas tran m_outn avg v(xdut.xlim.outn) from=3u to=4.5u
-  meas tran m_avgp avg v(xdut.xlim.avgp) from=3u to=4.5u
-  meas tran m_avgn avg v(xdut.xlim.avgn) from=3u to=4.5u
-  meas tran m_demod avg v(xdut.demod) from=3u to=4.5u
-  meas tran m_sk1 avg v(xdut.xlpf.sk1) from=3u to=4.5u
-  meas tran m_sk2 avg v(xdut.xlpf.sk2) from=3u to=4.5u
-  meas tran m_sk3 avg v(xdut.xlpf.sk3) from=3u to=4.5u
-  meas tran thr_end find v(xdut.xslc.thr) at=4.5u
+  tran 2n 7u
+  meas tran m_out avg v(xdut.lim_out) from=5.5u to=7u
+  meas tran m_outn avg v(xdut.xlim.outn) from=5.5u to=7u
+  meas tran m_avgp avg v(xdut.xlim.avgp) from=5.5u to=7u
+  meas tran m_avgn avg v(xdut.xlim.avgn) from=5.5u to=7u
+  meas tran m_demod avg v(xdut.demod) from=5.5u to=7u
+  meas tran m_sk1 avg v(xdut.xlpf.sk1) from=5.5u to=7u
+  meas tran m_sk2 avg v(xdut.xlpf.sk2) from=5.5u to=7u
+  meas tran m_sk3 avg v(xdut.xlpf.sk3) from=5.5u to=7u
+  meas tran thr_end find v(xdut.xslc.thr) at=$&pattern_lead
   let thr_mv = 1000 * (thr_end - m_demod)
-  echo "settling piece $piece: threshold ends $&thr_mv mV from the mean of demod"
+  echo "settling piece $piece: threshold at the end of the lead $&thr_mv mV from the mean of demod"
 
 * residues of the difference and the common mode at this piece's guesses
   let u_diff = $avgp - $avgn
