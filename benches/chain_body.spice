@@ -189,10 +189,11 @@ let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
 
 * threshold at the first bit centre against the mean of demod over the preamble, from the
-* centre of bit 0 to the centre of bit 4 (two ones and two zeros), 0.8 us later for the filter
+* centre of bit 0 to the centre of bit 3 (one and a half ones and zeros each, whatever
+* follows), 0.8 us later for the filter
 let t_bit0 = pattern_lead + pattern_bit / 2
 let t_from = t_bit0 + 0.8u
-let t_to = t_from + 4 * pattern_bit
+let t_to = t_from + 3 * pattern_bit
 meas tran thr_bit0 find v(xdut.xslc.thr) at=$&t_bit0
 meas tran demod_preamble avg v(xdut.demod) from=$&t_from to=$&t_to
 let thr_err_mv = 1000 * (thr_bit0 - demod_preamble)
@@ -229,7 +230,7 @@ echo "avg_bit0_err_mv = $&avg_bit0_err_mv"
 * Decision margins. Each bit's value is the sign of the stimulus phase slope at its centre.
 * DATA is 1 while demod lies below the threshold, so over a bit that DATA must switch to, the
 * peak of (thr - demod) toward the bit's level is its overdrive. Over the middle half of a bit
-* that repeats the one before, the peak the other way is the backswing. Windows are 0.8 us
+* equal to both its neighbours, the peak the other way is the backswing. Windows are 0.8 us
 * late for the filter. The slicer switches when either reaches half its hysteresis.
 let error_v = v(xdut.xslc.thr) - v(xdut.demod)
 let overdrive = 10
@@ -250,13 +251,26 @@ while index < pattern_count
   end
   let level = phase_after gt phase_before
   let sign = 2 * level - 1
+  let next_level = -1
+  if index < pattern_count - 1
+    let t_next_before = t_before + pattern_bit
+    let t_next_after = t_after + pattern_bit
+    let phase_next_before = -1e9
+    let phase_next_after = -1e9
+    meas tran phase_next_before find v(phase) at=$&t_next_before
+    meas tran phase_next_after find v(phase) at=$&t_next_after
+    if phase_next_before = -1e9 or phase_next_after = -1e9
+      let missing = missing + 1
+    end
+    let next_level = phase_next_after gt phase_next_before
+  end
   let t_start = pattern_lead + index * pattern_bit + 0.8u
   let t_end = t_start + pattern_bit
   let t_quarter = t_start + pattern_bit / 4
   let t_three = t_start + 3 * pattern_bit / 4
   let peak_high = -1e9
   let peak_low = 1e9
-  if level = previous
+  if level = previous and level = next_level
     meas tran peak_high max error_v from=$&t_quarter to=$&t_three
     meas tran peak_low min error_v from=$&t_quarter to=$&t_three
     let wrong_way = -sign * ((1 - level) * peak_high + level * peak_low)

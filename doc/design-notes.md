@@ -75,3 +75,71 @@ duty that is still moving. The testbench now runs 120 us and prints settle_mv, t
 the averaging nodes against the difference of the outputs' means over the ten periods it reads,
 which the project holds under 1 mV. The common mode of the two nodes is outside the loop and keeps
 the 67 us of the RC, so it is printed (avg_cm_mv) but not held.
+
+## Benches
+
+**The threshold error compared the threshold with itself.** The chain testbench seeded the
+adaptive threshold with the settled mean of demod and printed the threshold at 5 us less that
+same number, so it read only the first 7 % of the RC's approach and a 27 mV seed error read as
+2 mV. thr_err_mv is now the threshold at the centre of the first bit less the mean of demod over
+the preamble (centre of bit 0 to centre of bit 4, 0.8 us late for the filter), both from the
+pattern run. With the threshold settled at the end of the lead, the first half of bit 0 still
+pulls it by about 2 mV, so the figure lies near -2.5 to -3 mV at every corner (see the results
+below). thr_lead_err_mv, the same difference at the end of the lead, is printed beside it.
+
+**The chain started from a partly settled limiter.** The averaging nodes were seeded from a
+20 us run, against their 66 us RC. The chain and limiter_duty testbenches now run short pieces of
+unmodulated IF, each started from the operating point with the nodes at a guess, and solve the
+nodes' difference and common mode for zero residue (outputs' mean less nodes' mean) by Newton
+steps on slopes from the first three pieces, updated by Broyden's rule. A fixed-point step
+diverges because the offset loop's gain is above 1 while the limiter switches. Solving the
+difference and the common mode as two separate secants failed as well: the common mode moves
+by about 100 mV from its resting value, and that moves the difference's residue by several
+millivolts, so the difference's slope came out wrong. Six pieces bring both residues under
+0.5 mV.
+
+**A sine switched on at a zero crossing upset the input coupling.** A full-amplitude sine that
+starts at zero has a running integral of mean amp/w, which leaves a DC step of about
+amp/(w·RC) on the limiter's coupling network. It settles with about 3 us and meanwhile moves the
+outputs' mean difference by up to 15 mV at 6 mV of IF, so a residue read at 3 us and one read at
+8 us disagreed by 3 mV. The first half period of the IF now has half the amplitude, which
+starts the running integral at zero mean whatever the coupling's RC, and cut the step by a
+factor of 15 at tt. A raised-cosine rise over 2 us removed the step too, but left the
+outputs at a rail for the first few hundred nanoseconds, which charged the averaging nodes by
+1 to 2.5 mV depending on the guess and broke the slopes.
+
+**The operating point charged the averaging resistors.** Without IF the limiter is linear, and
+with its averaging nodes held at a guess its outputs rest near a rail, so the segments of the
+averaging resistors start between the rail and the node. The outputs are now held at the
+nodes' values as well for the operating point.
+
+**Three IF periods read the residue to about 0.5 mV.** The edge times of the rail-to-rail
+outputs carry the timestep's error, and over three periods that moved the residue by 0.3 to
+0.7 mV from one run to the next, near the 1 mV limit of limiter_settled. limiter_duty now reads
+ten periods from 2 us, in the pieces and in the final run, and settle_mv lies between 0.04 and
+0.30 mV at tt.
+
+**At ss_cold the filter had not forgotten the start by 4.5 us.** Each piece starts with the
+one-shot idle and the filter's nodes held, and at ss_cold demod was still 7 mV under its final
+mean at 3 to 4.5 us, so the seeds reproduced a wrong mean and thr_lead_err_mv read -8.6 mV. The
+chain's pieces now run 7 us and read their means from 5.5 us.
+
+**The averaging nodes follow the data at 2 mV.** With the loop gain of about 20 that 2 mV
+leaves, the nodes' difference follows each bit's frequency within about 3 us and swings by
+about 1.3 mV over the preamble. Its value at one instant therefore does not show the settling,
+so avg_err_mv compares the nodes' mean difference with the outputs' mean difference over the
+same whole IF periods of the preamble. A node that starts 1 mV off reads about 2 mV there.
+
+**Start-up was judged against each run's own end.** A reference that settled part-on at 1.1 uA
+(65 % of its 1.64 uA at ss, -40 C) passed, as did any Vth from 0.6 to 1.2 V. The startup
+testbench now solves the intended operating point first, at the full supply with nodesets on
+Vth and PB, and counts a ramp whose final current or Vth lies more than 2 % from it as never
+started. The planted fault ref_startup_dead gives 1000 us on both ramps at ss_cold at -40 and
+85 C.
+
+**The bit-error window missed chatter.** tools/biterrors.tcl counted transitions from the first
+sample to the last, so chatter in the first half of bit 0 and after the last sample went
+uncounted, and the fixed 1.2 us sampling latency passed any real latency from -3 to +5 us. It now
+counts from the end of the lead to the end of the run, taking DATA's level at the end of the lead
+as the bit before the first, and prints the median latency of DATA's edges against the
+pattern's bit boundaries.
