@@ -82,10 +82,23 @@ the 67 us of the RC, so it is printed (avg_cm_mv) but not held.
 adaptive threshold with the settled mean of demod and printed the threshold at 5 us less that
 same number, so it read only the first 7 % of the RC's approach and a 27 mV seed error read as
 2 mV. thr_err_mv is now the threshold at the centre of the first bit less the mean of demod over
-the preamble (centre of bit 0 to centre of bit 4, 0.8 us late for the filter), both from the
-pattern run. With the threshold settled at the end of the lead, the first half of bit 0 still
-pulls it by about 2 mV, so the figure lies near -2.5 to -3 mV at every corner (see the results
-below). thr_lead_err_mv, the same difference at the end of the lead, is printed beside it.
+the preamble (centre of bit 0 to centre of bit 3, 0.8 us late for the filter), both from the
+pattern run, and thr_lead_err_mv gives the same difference at the end of the lead. With the
+threshold settled at the end of the lead (thr_lead_err_mv within 0.7 mV at tt and ss_cold), the
+first half of bit 0 still pulls it by 1.7 to 2.0 mV, so thr_err_mv reads -2.67 mV at tt and
+-1.99 mV (2 mV) and -1.72 mV (faded) at ss_cold. This is the RC threshold's own response to the
+first bit, and the rows chain_2mv_threshold and chain_faded_threshold stay unmet at tt (and
+at ff_hot, below).
+
+**At ff_hot the level of demod moves with the IF.** With the threshold settled on the
+unmodulated IF, thr_lead_err_mv reads -4.2 mV at 2 mV and +5.0 mV with the fade, so thr_err_mv
+reads -6.2 and +2.7 mV there. The settling pieces give the carrier's level of demod as
+1.2974 V at 2 mV and 1.3065 V at 6 mV (1.0781 V at both at tt), so at ff_hot demod rises by 9 mV
+from 2 to 6 mV of IF, and the fade moves it with the amplitude. At 2 mV the 1010 preamble also
+averages 1.3008 V, 3.5 mV above the carrier's level, although its mean frequency is the
+carrier's. The chain_2mv deck that signoff wrote at ff_hot, rerun in ngspice with the pattern
+off, held demod at 1.2973 V from 8 to 40 us, so the pieces had settled. No fix was made in the
+testbenches. The cause lies in the limiter, doubler or one-shot at the fast corner.
 
 **The chain started from a partly settled limiter.** The averaging nodes were seeded from a
 20 us run, against their 66 us RC. The chain and limiter_duty testbenches now run short pieces of
@@ -117,7 +130,7 @@ nodes' values as well for the operating point.
 outputs carry the timestep's error, and over three periods that moved the residue by 0.3 to
 0.7 mV from one run to the next, near the 1 mV limit of limiter_settled. limiter_duty now reads
 ten periods from 2 us, in the pieces and in the final run, and settle_mv lies between 0.04 and
-0.30 mV at tt.
+0.67 mV over the 60 samples of the three corners.
 
 **At ss_cold the filter had not forgotten the start by 4.5 us.** Each piece starts with the
 one-shot idle and the filter's nodes held, and at ss_cold demod was still 7 mV under its final
@@ -128,7 +141,8 @@ chain's pieces now run 7 us and read their means from 5.5 us.
 leaves, the nodes' difference follows each bit's frequency within about 3 us and swings by
 about 1.3 mV over the preamble. Its value at one instant therefore does not show the settling,
 so avg_err_mv compares the nodes' mean difference with the outputs' mean difference over the
-same whole IF periods of the preamble. A node that starts 1 mV off reads about 2 mV there.
+same whole IF periods of the preamble. By the RC's arithmetic a node that starts 1 mV off reads
+about 2 mV there.
 
 **Start-up was judged against each run's own end.** A reference that settled part-on at 1.1 uA
 (65 % of its 1.64 uA at ss, -40 C) passed, as did any Vth from 0.6 to 1.2 V. The startup
