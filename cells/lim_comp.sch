@@ -93,24 +93,24 @@ C {devices/lab_pin.sym} 220 830 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l51 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 220 800 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {Side a down from xb} 290 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 800 0 0 {name=M10 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 800 0 0 {name=M10 L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 770 0 1 {name=l53 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 780 830 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 800 0 0 {name=l55 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 780 800 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {Transimpedance inverter: switching point near mid-supply, L limits the rest current} 850 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 800 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Transimpedance inverter, 0.42/3 and 0.84/3: it rests at mid-supply without IF, where its class-A current stays near 3 uA at ff_hot, and its edges take about 10 ns} 850 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 800 0 0 {name=M11 L=3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 770 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1340 830 0 1 {name=l58 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1300 800 0 0 {name=l59 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 1340 800 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M12 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M12 L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 970 0 1 {name=l61 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 220 1030 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l63 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 220 1000 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {Transimpedance inverter: switching point near mid-supply, L limits the rest current} 290 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 1000 0 0 {name=M13 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {Matched to M10 and M11} 290 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 1000 0 0 {name=M13 L=3 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 970 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 1030 0 1 {name=l66 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 740 1000 0 0 {name=l67 sig_type=std_logic lab=xb}
@@ -131,24 +131,24 @@ C {devices/lab_pin.sym} 780 1230 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 1200 0 0 {name=l77 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 780 1200 0 1 {name=l78 sig_type=std_logic lab=VSS}
 T {One unit, common-mode loop tail} 850 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 1200 0 0 {name=M18 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 1200 0 0 {name=M18 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1170 0 1 {name=l79 sig_type=std_logic lab=cmd}
 C {devices/lab_pin.sym} 1340 1230 0 1 {name=l80 sig_type=std_logic lab=cmtail}
 C {devices/lab_pin.sym} 1300 1200 0 0 {name=l81 sig_type=std_logic lab=AVGP}
 C {devices/lab_pin.sym} 1340 1200 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {Senses the resting output common mode on the averaging nodes} 1410 1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1400 0 0 {name=M19 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Senses the output common mode on the averaging nodes, 4/2 to keep the loop offset small against VDD/2} 1410 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1400 0 0 {name=M19 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1370 0 1 {name=l83 sig_type=std_logic lab=cmd}
 C {devices/lab_pin.sym} 220 1430 0 1 {name=l84 sig_type=std_logic lab=cmtail}
 C {devices/lab_pin.sym} 180 1400 0 0 {name=l85 sig_type=std_logic lab=AVGN}
 C {devices/lab_pin.sym} 220 1400 0 1 {name=l86 sig_type=std_logic lab=VSS}
 T {Drains summed, so the difference cancels} 290 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1400 0 0 {name=M20 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 1400 0 0 {name=M20 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 1370 0 1 {name=l87 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 1430 0 1 {name=l88 sig_type=std_logic lab=cmtail}
 C {devices/lab_pin.sym} 740 1400 0 0 {name=l89 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 780 1400 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {Twice M18, compares with REF} 850 1360 0 0 0.2 0.2 {}
+T {Two fingers matched to M18, compares with REF at VDD/2} 850 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1400 0 0 {name=M22 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1370 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1340 1430 0 1 {name=l92 sig_type=std_logic lab=cmd}
