@@ -6,7 +6,7 @@ XSCHEM_HOME := $(or $(HOME),/tmp)
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice
+STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/stim/chain_silence.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all chain chain-mismatch tools-test signoff test clean
@@ -25,6 +25,10 @@ build/stim/chain_2mv.spice: tools/gfsk.tcl
 
 build/stim/chain_6mv_faded.spice: tools/gfsk.tcl
 	tclsh tools/gfsk.tcl -fade 1 -out $@
+
+# The lead is the silence of benches/chain_silence.sp (t_on)
+build/stim/chain_silence.spice: tools/gfsk.tcl
+	tclsh tools/gfsk.tcl -bits 101011100010101011100010101011100010101011100010 -lead 6e-6 -tail 2e-6 -out $@
 
 # Run the whole chain at typical
 chain: all
