@@ -75,3 +75,38 @@ duty that is still moving. The testbench now runs 120 us and prints settle_mv, t
 the averaging nodes against the difference of the outputs' means over the ten periods it reads,
 which the project holds under 1 mV. The common mode of the two nodes is outside the loop and keeps
 the 67 us of the RC, so it is printed (avg_cm_mv) but not held.
+
+**Without IF the comparator and the doubler rested at their trip points.** An offset-nulled linear
+chain rests at its own trip point, so with IF_IN held at 0 V the comparator's transimpedance
+inverters sat at mid-supply and lim_out held the doubler's input inverter at its threshold. In an
+operating point of the limiter and doubler at ff_hot, the doubler drew 115 uA (1.2 uA with IF) and
+each comparator inverter 23 uA, and at ss_cold the same input stage was off, so the idle state
+depended on the corner. The whole chain drew 250.9 uA in silence against 196.7 uA with a 2 mV IF
+at tt (chain_silence before the change). A level forced at the output cannot cure this, because
+the offset and common-mode loops hold the outputs linear at rest, so every stage that follows must
+tolerate a mid-supply input. The doubler now takes lim_out into an input stage whose head and foot
+are mirrors of IB, the foot twice the head. Its current stays at one unit whatever the input, a
+mid-supply input gives a defined level, and its trip sits near the NMOS threshold. That moves
+rising and falling triggers apart by a small part of the 8 to 12 ns lim_out edges, which the 2 MHz
+ripple budget of the filter covers. The comparator's inverters are now 0.42/3 and 0.84/3 um, which
+rest at 3.2 uA each at ff_hot. The chain_silence testbench (`signoff sim signoff/pohdem.toml
+chain_silence --corner CORNER`, schematic) now gives an idle current of 1.025, 1.015 and 1.026
+times the current with IF at tt, ss_cold and ff_hot.
+
+**The output common-mode loop saturated while the limiter switched.** XM18 to XM24 of lim_comp
+compared the mean of AVGP and AVGN with vcm, 0.55 of the supply. Rail-to-rail complementary
+outputs average VDD/2 while they switch, so the loop ran to its end and drew a fixed current out
+of xa and xb. That current moves the switching point of both outputs the same way, which the
+offset loop cannot see. In a copy of limiter_duty without mismatch that also reads the currents of
+XM23 and XM25, the net current after 120 us of 6 mV IF at tt was -387 nA and the duty 50.57 %. The
+loop is now referred to VDD/2 from four equal res_high_po_0p35 units, a target that it holds both
+at rest and while switching, and its sensing pair is 4/2 um. The same run now gives -79 nA and
+50.06 %. Its phase margin at rest, from a common-mode injection at the averaging-node break (bench
+limiter_cm_pm), is 96 to 97 degrees at every corner.
+
+**A large IF put ripple on the gate bias.** The gate bias vcm had 2 pF against the 2 MHz current
+that a large IF drives through the 450 kohm bias resistor of gp, and a 500 mV IF gave 76 mV
+peak-to-peak on vcm at tt. Each bias resistor is now two 225 um segments with 5 pF at the middle,
+and vcm has 5 pF. In a copy of limiter_loop at 100 and 500 mV, a 500 mV IF now leaves 4.5 mV
+peak-to-peak at tt and 6.7 mV at ff_hot, and 100 mV leaves under 1.4 mV at every corner. The
+comparator's common-mode reference no longer shares this node.
