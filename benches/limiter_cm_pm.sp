@@ -30,7 +30,7 @@ CTRIG trig 0 20f
 
 .control
 set num_threads=1
-save avgp avgn corrp corrn out outn xcore.gp xcore.gn
+save avgp avgn corrp corrn out outn
 op
 print v(out) v(outn) v(avgp) v(avgn)
 
