@@ -6,7 +6,8 @@ XSCHEM_HOME := $(or $(HOME),/tmp)
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/stim/chain_long_run.spice
+STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/stim/chain_silence.spice \
+    build/stim/chain_long_run.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all chain chain-mismatch chain-long-run tools-test signoff test clean
@@ -29,6 +30,10 @@ build/stim/chain_6mv_faded.spice: tools/gfsk.tcl
 # Preamble, ten zeros, then 0101, for the adaptive threshold's longest run
 build/stim/chain_long_run.spice: tools/gfsk.tcl
 	tclsh tools/gfsk.tcl -bits 1010000000000101 -out $@
+
+# The lead is the silence of benches/chain_silence.sp (t_on)
+build/stim/chain_silence.spice: tools/gfsk.tcl
+	tclsh tools/gfsk.tcl -bits 101011100010101011100010101011100010101011100010 -lead 6e-6 -tail 2e-6 -out $@
 
 # Run the whole chain at typical
 chain: all
