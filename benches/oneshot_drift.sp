@@ -28,33 +28,53 @@ XLIM iblim iblim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 .control
 set num_threads=1
 save v(half) v(pulse_b) v(xcore.ramp) v(xcore.vth) v(trig) i(VDD)
+set run_ok = 0
 
 * measure at the run's own supply and temperature
 tran 0.1n 2.4u
+let tfall = -1
+let trise = -1
+let vthrun = -1
+let iddrun = 0
 meas tran tfall when v(pulse_b)=v(half) fall=5
 meas tran trise when v(pulse_b)=v(half) rise=5
-let pwrun = (trise - tfall) * 1e9
 meas tran vthrun avg v(xcore.vth) from=1.5u to=2.4u
 * supply current of the core with the doubler, filter and slicer that it drives
 meas tran iddrun avg i(VDD) from=1.4u to=2.4u
-let iddrun = -iddrun * 1e6
-set pw_run = "$&pwrun"
-set vth_run = "$&vthrun"
-set idd_run = "$&iddrun"
+if tfall > 0
+  if trise > tfall
+    if vthrun > 0
+    let pwrun = (trise - tfall) * 1e9
+    let iddrun = -iddrun * 1e6
+    set pw_run = "$&pwrun"
+    set run_ok = 1
+    set vth_run = "$&vthrun"
+    set idd_run = "$&iddrun"
+    end
+  end
+end
 
 * measure again at 1.8 V and 27 C
 alterparam vdd=1.8
 reset
 option temp=27
 tran 0.1n 2.4u
+let tfall0 = -1
+let trise0 = -1
 meas tran tfall0 when v(pulse_b)=v(half) fall=5
 meas tran trise0 when v(pulse_b)=v(half) rise=5
-let pwref = (trise0 - tfall0) * 1e9
-let dev = 100 * ($pw_run / pwref - 1)
-echo "pw_ns = $pw_run"
-echo "pw_ref_ns = $&pwref"
-echo "pw_dev_pct = $&dev"
-echo "vth_v = $vth_run"
-echo "idd_ua = $idd_run"
+if tfall0 > 0
+  if trise0 > tfall0
+    if $run_ok > 0
+      let pwref = (trise0 - tfall0) * 1e9
+      let dev = 100 * ($pw_run / pwref - 1)
+      echo "pw_ns = $pw_run"
+      echo "pw_ref_ns = $&pwref"
+      echo "pw_dev_pct = $&dev"
+      echo "vth_v = $vth_run"
+      echo "idd_ua = $idd_run"
+    end
+  end
+end
 .endc
 .end

@@ -2,8 +2,8 @@ Threshold loop phase margin
 
 VDD VDD 0 {vdd}
 Xref VDD 0 pb iblim ibdbl iblpf ibslc oa_ref
-Xthr VDD 0 bg pb ta tb vth vth_gen
-Xamp VDD 0 tb ta ao pb opamp_vth
+Xthr VDD 0 bg pb a b vth vth_gen
+Xamp VDD 0 b a ao pb opamp_vth
 
 * loop break between the op-amp output and the source gates, closed at DC
 VINJ bg ao DC 0 AC 1
@@ -27,13 +27,20 @@ ac dec 40 10 1g
 let rr = -v(ao) / v(bg)
 let rrdb = db(rr)
 let rrph = 180 / pi * cph(rr)
+let gdc = -1000
+let fc = -1
+let phc = -1000
 meas ac gdc find rrdb at=10
 meas ac fc when rrdb=0 fall=1
-meas ac phc find rrph at=fc
-let pm = 180 + phc
-echo "dc_gain_db = $&gdc"
-let fck = fc / 1e3
-echo "fc_khz = $&fck"
-echo "pm_deg = $&pm"
+if fc > 0
+  meas ac phc find rrph at=fc
+end
+if phc > -1000
+  let pm = 180 + phc
+  echo "dc_gain_db = $&gdc"
+  let fck = fc / 1e3
+  echo "fc_khz = $&fck"
+  echo "pm_deg = $&pm"
+end
 .endc
 .end

@@ -4,14 +4,14 @@
 
 * reference and threshold
 Xref VDD VSS pb IB_LIM IB_DBL IB_LPF IB_SLC oa_ref
-Xthr VDD VSS bg pb ta tb vth vth_gen
-Xamp VDD VSS tb ta bg pb opamp_vth
+Xthr VDD VSS bg pb a b vth vth_gen
+Xamp VDD VSS b a bg pb opamp_vth
 
 * ramp, comparator and latch
 Xdac VDD VSS pb TRIM2 TRIM1 TRIM0 ramp trim_dac
 Xcmp VDD VSS ramp vth rst pb os_comp
 Xlat VDD VSS TRIG rst ramp PULSE_B os_latch
-XCR ramp VSS sky130_fd_pr__cap_mim_m3_1 W=22.85 L=22.85 MF=1
+XCR ramp VSS sky130_fd_pr__cap_mim_m3_1 W=21.9 L=21.9 MF=1
 
 * wire-load estimates
 CWR ramp VSS 5f

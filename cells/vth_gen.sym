@@ -25,12 +25,12 @@ T {BG} -95 -26 0 0 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=PB dir=in}
 L 4 -120 0 -100 0 {}
 T {PB} -95 -6 0 0 0.2 0.2 {}
-B 5 117.5 17.5 122.5 22.5 {name=TA dir=out}
+B 5 117.5 17.5 122.5 22.5 {name=A dir=out}
 L 4 100 20 120 20 {}
-T {TA} 95 14 0 1 0.2 0.2 {}
-B 5 117.5 37.5 122.5 42.5 {name=TB dir=out}
+T {A} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=B dir=out}
 L 4 100 40 120 40 {}
-T {TB} 95 34 0 1 0.2 0.2 {}
+T {B} 95 34 0 1 0.2 0.2 {}
 B 5 117.5 57.5 122.5 62.5 {name=VTH dir=out}
 L 4 100 60 120 60 {}
 T {VTH} 95 54 0 1 0.2 0.2 {}

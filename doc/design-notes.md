@@ -29,9 +29,9 @@ the break, because a plain break would hide the load that sets the second pole.
 
 **The Oguey-Aebischer core did not fit the supply in its textbook form.** With both devices of
 the core in saturation the loop needs two stacked gate-source voltages, which the slow corner at
-1.62 V and -40 C does not leave. The core now runs MN4 in triode as the reference resistor and
-MN3 as the saturated device, the Oguey-Aebischer form, so one gate-source voltage and one
-drain-source drop of about 0.1 V set the current.
+1.62 V and -40 C does not leave. The core now runs MN3 in triode as the reference resistor and
+MN4 as the saturated diode that biases its gate, the Oguey-Aebischer form, so one gate-source
+voltage and one drain-source drop of about 0.1 V set the current.
 
 **The start-up left the reference part-on.** The first start-up injected current until a node
 crossed a fixed level, and at some corners the loop settled in a state with part of its current.
@@ -58,6 +58,43 @@ are pfet_01v8_lvt.
 **Mismatch moved Vth by 6.5 % (one sigma).** The first op-amp pair was small. The pair is now
 16/4 um with loads of 4/8 um, and ten mismatch samples of the startup testbench at ss_cold and ff_hot at both temperature
 ends give Vth from 0.729 to 1.026 V with every run in the correct state.
+
+**The pulse width spread by about 8 % (one sigma) under mismatch.** Most of it came from the
+reference. Its branches each had one 2/8 unit of pfet_01v8_lvt, the kit's worst-matched device,
+and the loop amplifies a branch ratio error, because MN2's branch balances the square of VX
+against the currents of the other two branches. MN1 (16/1) and the small triode pair MN3 and MN4
+added to it. On the threshold side the PMOS-lvt pair of the op-amp sat behind the 0.7 tap, so
+its offset reached the 54 mV ΔVEB scaled by 1.43, and the single 4/4 devices MA, MB and MO
+added their own ratio errors. The fix works at each source:
+
+- Every PB and BG device is now one unit, pfet_01v8_lvt 3/20. The kit's matching constant gives
+  it 1.4 mV of Vt sigma, and the long L holds gm/I near 4 /V, so a unit matches to about 0.6 %
+  in current. The gate still leaves room for the cascodes at ss_cold.
+- The reference runs four units in each branch. MN1 and MN2 are two and sixteen units of 32/2
+  (K = 8), and MN3 and MN4 are four slices each of the former 0.95/5 and 0.7/10. Wider devices
+  would match better, but their Vt no longer tracks over temperature and the current's drift
+  turned negative, so the slices keep the +0.15 %/K.
+- The op-amp's pair is NMOS-lvt, four 12/5 units a side, driven from A and B directly. The taps
+  are gone, and nfet_01v8_lvt matches twice as well as pfet_01v8_lvt.
+- MA, MB and MO are three units each, the comparator's pair is two 6/1 units a side, and its
+  loads are 2/1.
+
+oneshot_spread (`signoff sim signoff/pohdem.toml oneshot_spread --corner tt --samples 20`,
+schematic) now gives 95.5 to 103.0 ns over 20 seeds, with a sigma of 1.7 ns.
+
+**Longer comparator loads delayed the reset.** Loads of 2/4 match well, but the pole at the
+comparator's first-stage output moved with them, and oneshot_drift (`signoff sim
+signoff/pohdem.toml oneshot_drift --corner tt`, schematic) gave a 133 ns pulse at 1.8 V and
+27 C with the old capacitor. The loads are now 2/1, a compromise between offset and delay, and
+the capacitor is 21.9 by 21.9 um, which gives 99.8 ns in the same run.
+
+**Ratioed resistors drawn as one body change their ratio.** Each res_high_po body has a head
+of fixed resistance with no temperature coefficient, so a short resistor carries a larger share
+of it than a long one. Every threshold resistor is now built from one segment,
+res_high_po_0p69 of 32 um (about 15.5 kohm), so each ratio is a count: R0 is two pairs in series
+and parallel (one segment in value), RA and RB are 26 segments each, and R3 is 11. The count of
+RA against R0 sets the slope of VTH. The zero-nulling resistor of the op-amp uses three of the
+same segments.
 
 ## Limiter
 
