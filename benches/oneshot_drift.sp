@@ -44,12 +44,12 @@ meas tran iddrun avg i(VDD) from=1.4u to=2.4u
 if tfall > 0
   if trise > tfall
     if vthrun > 0
-    let pwrun = (trise - tfall) * 1e9
-    let iddrun = -iddrun * 1e6
-    set pw_run = "$&pwrun"
-    set run_ok = 1
-    set vth_run = "$&vthrun"
-    set idd_run = "$&iddrun"
+      let pwrun = (trise - tfall) * 1e9
+      let iddrun = -iddrun * 1e6
+      set pw_run = "$&pwrun"
+      set vth_run = "$&vthrun"
+      set idd_run = "$&iddrun"
+      set run_ok = 1
     end
   end
 end

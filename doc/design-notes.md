@@ -79,8 +79,21 @@ added their own ratio errors. The fix works at each source:
 - MA, MB and MO are three units each, the comparator's pair is two 6/1 units a side, and its
   loads are 2/1.
 
-oneshot_spread (`signoff sim signoff/pohdem.toml oneshot_spread --corner tt --samples 20`,
-schematic) now gives 95.5 to 103.0 ns over 20 seeds, with a sigma of 1.7 ns.
+oneshot_spread (`signoff sim signoff/pohdem.toml oneshot_spread --corner CORNER --samples 20`,
+schematic) gave 84.1 to 115.0 ns at tt with the first cut's cells (sigma 9.1 ns), and now gives
+the widths below, each at the corner's own supply and temperature.
+
+| corner | 20 seeds | sigma |
+|---|---|---|
+| tt | 95.5 to 103.0 ns | 1.7 ns |
+| ss_cold | 109.5 to 120.4 ns | 2.5 ns |
+| ff_hot | 81.7 to 87.1 ns | 1.2 ns |
+
+**The larger BG load slowed the threshold loop.** Nine 3/20 units on BG put several pF on the
+op-amp's output, and the second pole came down towards the crossover. The Miller capacitor is
+now 45 by 45 um (about 4 pF) and the zero-nulling resistor is three segments, and vth_pm
+(`signoff sim signoff/pohdem.toml vth_pm --corner CORNER`, schematic) gives 86.3, 90.6 and
+82.4 degrees at tt, ss_cold and ff_hot.
 
 **Longer comparator loads delayed the reset.** Loads of 2/4 match well, but the pole at the
 comparator's first-stage output moved with them, and oneshot_drift (`signoff sim
