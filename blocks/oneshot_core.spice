@@ -11,7 +11,7 @@ Xamp VDD VSS b a bg pb opamp_vth
 Xdac VDD VSS pb TRIM2 TRIM1 TRIM0 ramp trim_dac
 Xcmp VDD VSS ramp vth rst pb os_comp
 Xlat VDD VSS TRIG rst ramp PULSE_B os_latch
-XCR ramp VSS sky130_fd_pr__cap_mim_m3_1 W=21.9 L=21.9 MF=1
+XCR ramp VSS sky130_fd_pr__cap_mim_m3_1 W=21.25 L=21.25 MF=1
 
 * wire-load estimates
 CWR ramp VSS 5f

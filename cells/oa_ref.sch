@@ -90,13 +90,13 @@ C {devices/lab_pin.sym} 1020 520 0 0 {name=l50 sig_type=std_logic lab=H}
 C {devices/lab_pin.sym} 1060 550 0 1 {name=l51 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1060 520 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {cascode keeps MN1 drain fixed against supply} 1110 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 520 0 0 {name=MN1_1 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 520 0 0 {name=MN1_1 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 490 0 1 {name=l53 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1440 520 0 0 {name=l54 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1480 550 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 520 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {weak inversion, two units of 32/2 (128 um2) for 0.3 mV sigma} 1530 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 520 0 0 {name=MN1_2 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak inversion, two 32/1 units (64 um2) at the current density that sets Iu near 0.9 uA} 1530 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 520 0 0 {name=MN1_2 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 490 0 1 {name=l57 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1860 520 0 0 {name=l58 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1900 550 0 1 {name=l59 sig_type=std_logic lab=VSS}
@@ -108,97 +108,97 @@ C {devices/lab_pin.sym} 180 780 0 0 {name=l62 sig_type=std_logic lab=H}
 C {devices/lab_pin.sym} 220 810 0 1 {name=l63 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 220 780 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {cascode keeps MN2 drain fixed against supply} 270 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 780 0 0 {name=MN2_1 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 780 0 0 {name=MN2_1 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 750 0 1 {name=l65 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 600 780 0 0 {name=l66 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 640 810 0 1 {name=l67 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 640 780 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {sixteen units against two of MN1 give K = 8, interdigitated with MN1} 690 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 780 0 0 {name=MN2_2 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 780 0 0 {name=MN2_2 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 750 0 1 {name=l69 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1020 780 0 0 {name=l70 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1060 810 0 1 {name=l71 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1060 780 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {same as MN2_1} 1110 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 780 0 0 {name=MN2_3 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 780 0 0 {name=MN2_3 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 750 0 1 {name=l73 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1440 780 0 0 {name=l74 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1480 810 0 1 {name=l75 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1480 780 0 1 {name=l76 sig_type=std_logic lab=VSS}
 T {same as MN2_1} 1530 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 780 0 0 {name=MN2_4 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 780 0 0 {name=MN2_4 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 750 0 1 {name=l77 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1860 780 0 0 {name=l78 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1900 810 0 1 {name=l79 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1900 780 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {same as MN2_1} 1950 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1040 0 0 {name=MN2_5 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1040 0 0 {name=MN2_5 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1010 0 1 {name=l81 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 180 1040 0 0 {name=l82 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 220 1070 0 1 {name=l83 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 220 1040 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {same as MN2_1} 270 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1040 0 0 {name=MN2_6 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1040 0 0 {name=MN2_6 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1010 0 1 {name=l85 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 600 1040 0 0 {name=l86 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 640 1070 0 1 {name=l87 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 640 1040 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {same as MN2_1} 690 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1040 0 0 {name=MN2_7 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1040 0 0 {name=MN2_7 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1010 0 1 {name=l89 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1020 1040 0 0 {name=l90 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1060 1070 0 1 {name=l91 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1060 1040 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {same as MN2_1} 1110 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1040 0 0 {name=MN2_8 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1040 0 0 {name=MN2_8 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 1010 0 1 {name=l93 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1440 1040 0 0 {name=l94 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1480 1070 0 1 {name=l95 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1480 1040 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {same as MN2_1} 1530 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1040 0 0 {name=MN2_9 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1040 0 0 {name=MN2_9 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1010 0 1 {name=l97 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1860 1040 0 0 {name=l98 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1900 1070 0 1 {name=l99 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1900 1040 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {same as MN2_1} 1950 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1300 0 0 {name=MN2_10 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1300 0 0 {name=MN2_10 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1270 0 1 {name=l101 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 180 1300 0 0 {name=l102 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 220 1330 0 1 {name=l103 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 220 1300 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {same as MN2_1} 270 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1300 0 0 {name=MN2_11 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1300 0 0 {name=MN2_11 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1270 0 1 {name=l105 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 600 1300 0 0 {name=l106 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 640 1330 0 1 {name=l107 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 640 1300 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {same as MN2_1} 690 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1300 0 0 {name=MN2_12 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1300 0 0 {name=MN2_12 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1270 0 1 {name=l109 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1020 1300 0 0 {name=l110 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1060 1330 0 1 {name=l111 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1060 1300 0 1 {name=l112 sig_type=std_logic lab=VSS}
 T {same as MN2_1} 1110 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1300 0 0 {name=MN2_13 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1300 0 0 {name=MN2_13 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 1270 0 1 {name=l113 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1440 1300 0 0 {name=l114 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1480 1330 0 1 {name=l115 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1480 1300 0 1 {name=l116 sig_type=std_logic lab=VSS}
 T {same as MN2_1} 1530 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1300 0 0 {name=MN2_14 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1300 0 0 {name=MN2_14 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1270 0 1 {name=l117 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1860 1300 0 0 {name=l118 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1900 1330 0 1 {name=l119 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1900 1300 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {same as MN2_1} 1950 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1560 0 0 {name=MN2_15 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1560 0 0 {name=MN2_15 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1530 0 1 {name=l121 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 180 1560 0 0 {name=l122 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 220 1590 0 1 {name=l123 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 220 1560 0 1 {name=l124 sig_type=std_logic lab=VSS}
 T {same as MN2_1} 270 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1560 0 0 {name=MN2_16 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1560 0 0 {name=MN2_16 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1530 0 1 {name=l125 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 600 1560 0 0 {name=l126 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 640 1590 0 1 {name=l127 sig_type=std_logic lab=X}
@@ -348,13 +348,13 @@ C {devices/lab_pin.sym} 180 2860 0 0 {name=l222 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 2890 0 1 {name=l223 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 2860 0 1 {name=l224 sig_type=std_logic lab=VDD}
 T {same as MDP_1} 270 2820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2860 0 0 {name=MDN_1 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2860 0 0 {name=MDN_1 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 2830 0 1 {name=l225 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 600 2860 0 0 {name=l226 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 2890 0 1 {name=l227 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 2860 0 1 {name=l228 sig_type=std_logic lab=VSS}
 T {end dummies of the MN1 and MN2 array} 690 2820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2860 0 0 {name=MDN_2 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2860 0 0 {name=MDN_2 L=1 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 2830 0 1 {name=l229 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 2860 0 0 {name=l230 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 2890 0 1 {name=l231 sig_type=std_logic lab=VSS}

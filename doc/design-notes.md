@@ -52,12 +52,14 @@ where neither could move PB. MS3 now pulls PB down directly while the loop is of
 stops, so every long device is a series chain of devices of 20 um or less.
 
 **The op-amp's input pair left saturation at ff_hot.** With VEB down to 0.59 V at 85 C the NMOS
-pair went into triode. Its inputs now come from taps at 0.7 of the VEB resistors, and the loads
-are pfet_01v8_lvt.
+pair went into triode. Its inputs came from taps at 0.7 of the VEB resistors for a while, with
+pfet_01v8_lvt loads. The pair that replaced it for matching (below) is NMOS-lvt again, at VEB
+itself, but in weak inversion with four 12/5 units a side, which leaves room for its tail at
+ff_hot.
 
-**Mismatch moved Vth by 6.5 % (one sigma).** The first op-amp pair was small. The pair is now
+**Mismatch moved Vth by 6.5 % (one sigma).** The first op-amp pair was small. The pair became
 16/4 um with loads of 4/8 um, and ten mismatch samples of the startup testbench at ss_cold and ff_hot at both temperature
-ends give Vth from 0.729 to 1.026 V with every run in the correct state.
+ends gave Vth from 0.729 to 1.026 V with every run in the correct state.
 
 **The pulse width spread by about 8 % (one sigma) under mismatch.** Most of it came from the
 reference. Its branches each had one 2/8 unit of pfet_01v8_lvt, the kit's worst-matched device,
@@ -70,7 +72,7 @@ added their own ratio errors. The fix works at each source:
 - Every PB and BG device is now one unit, pfet_01v8_lvt 3/20. The kit's matching constant gives
   it 1.4 mV of Vt sigma, and the long L holds gm/I near 4 /V, so a unit matches to about 0.6 %
   in current. The gate still leaves room for the cascodes at ss_cold.
-- The reference runs four units in each branch. MN1 and MN2 are two and sixteen units of 32/2
+- The reference runs four units in each branch. MN1 and MN2 are two and sixteen units of 32/1
   (K = 8), and MN3 and MN4 are four slices each of the former 0.95/5 and 0.7/10. Wider devices
   would match better, but their Vt no longer tracks over temperature and the current's drift
   turned negative, so the slices keep the +0.15 %/K.
@@ -85,21 +87,29 @@ the widths below, each at the corner's own supply and temperature.
 
 | corner | 20 seeds | sigma |
 |---|---|---|
-| tt | 95.5 to 103.0 ns | 1.7 ns |
-| ss_cold | 109.5 to 120.4 ns | 2.5 ns |
-| ff_hot | 81.7 to 87.1 ns | 1.2 ns |
+| tt | 94.9 to 103.4 ns | 1.9 ns |
+| ss_cold | 106.1 to 118.1 ns | 2.7 ns |
+| ff_hot | 82.0 to 88.2 ns | 1.4 ns |
+
+**A higher bias current made the faded chain chatter at ff_hot.** The first rebuild used 32/2
+units for MN1 and MN2, twice the current density of the sized core, which raised Iu, the bias
+of every block, by a few percent. chain_6mv_faded (`signoff sim signoff/pohdem.toml
+chain_6mv_faded --corner ff_hot`, schematic) then counted two DATA transitions beyond the
+pattern's seven, just after the run of three ones, while the first cut's cells gave none in the
+same run. The units are now 32/1, which restores the first cut's Iu, and the run is error-free
+again. The row has little margin at ff_hot, so check it there after any change of Iu.
 
 **The larger BG load slowed the threshold loop.** Nine 3/20 units on BG put several pF on the
 op-amp's output, and the second pole came down towards the crossover. The Miller capacitor is
 now 45 by 45 um (about 4 pF) and the zero-nulling resistor is three segments, and vth_pm
-(`signoff sim signoff/pohdem.toml vth_pm --corner CORNER`, schematic) gives 86.3, 90.6 and
-82.4 degrees at tt, ss_cold and ff_hot.
+(`signoff sim signoff/pohdem.toml vth_pm --corner CORNER`, schematic) gives 85.7, 90.4 and
+81.8 degrees at tt, ss_cold and ff_hot.
 
 **Longer comparator loads delayed the reset.** Loads of 2/4 match well, but the pole at the
 comparator's first-stage output moved with them, and oneshot_drift (`signoff sim
 signoff/pohdem.toml oneshot_drift --corner tt`, schematic) gave a 133 ns pulse at 1.8 V and
 27 C with the old capacitor. The loads are now 2/1, a compromise between offset and delay, and
-the capacitor is 21.9 by 21.9 um, which gives 99.8 ns in the same run.
+the capacitor is 21.25 by 21.25 um, which gives 99.96 ns in the same run.
 
 **Ratioed resistors drawn as one body change their ratio.** Each res_high_po body has a head
 of fixed resistance with no temperature coefficient, so a short resistor carries a larger share
