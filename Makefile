@@ -10,7 +10,7 @@ STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/sti
     build/stim/chain_long_run.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain chain-mismatch chain-long-run tools-test signoff test clean
+.PHONY: all chain chain-mismatch chain-long-run crossings tools-test signoff test clean
 
 all: $(NETLISTS) $(STIMULI)
 
@@ -52,6 +52,14 @@ chain-mismatch: all
 chain-long-run: all
 	signoff sim crossings/crossings.toml chain_long_run --corner ff_hot -j 1 --out build/signoff/chain_long_run
 	@cat build/signoff/chain_long_run/spec/chain_long_run/ff_hot/post.log
+
+# Run each block's shortest benches once at the crossings, outside CI
+CROSSINGS := ff_lowv,ss_lowrc,ff_highrc
+CROSSING_BENCHES := limiter_loop limiter_loop_pm limiter_cm_pm limiter_duty oneshot_spread \
+    oneshot_drift startup vth_pm lpf_pm lpf_range slicer_hyst slicer_offset
+crossings: all
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	    -j 2 --out build/signoff/crossings
 
 tools-test:
 	tclsh tests/all.tcl
