@@ -69,3 +69,9 @@ test: all tools-test signoff
 
 clean:
 	rm -rf build
+
+# Reference loop: PB split between its drains and its gates for benches/ref_loop.sp
+all: build/cells/oa_ref_split.spice
+
+build/cells/oa_ref_split.spice: build/cells/oa_ref.spice tools/gatesplit.tcl
+	tclsh tools/gatesplit.tcl -netlist $< -subckt oa_ref -net PB -port PB_GATE -name oa_ref_split -diodes keep -out $@
