@@ -1,0 +1,125 @@
+Reference loop gain at PB
+.include build/cells/oa_ref_split.spice
+
+VDD VDD 0 {vdd}
+
+* Reference with PB split: the drains and the diode MP1 stay on pb, every other gate moves to
+* pbg. MP1 stays whole because opening its own diode loop as well would measure that loop
+* (gm times ro) and hide the reference's. VBREAK closes the loop at DC and carries the voltage
+* injection, IINJ the current injection ("Striving for Small-Signal Stability", Tian et al.).
+Xref VDD 0 pb iblim ibdbl iblpf ibslc pbg oa_ref_split
+VBREAK pb pbg DC 0 AC 1
+IINJ 0 pbg DC 0 AC 0
+
+* rest of the core on the gate side, wired as in oneshot_core, TRIM = 011, idle
+Xthr VDD 0 bg pbg a b vth vth_gen
+Xamp VDD 0 b a bg pbg opamp_vth
+Xdac VDD 0 pbg 0 VDD VDD ramp trim_dac
+Xcmp VDD 0 ramp vth rst pbg os_comp
+Xlat VDD 0 trig rst ramp pulse_b os_latch
+XCR ramp 0 sky130_fd_pr__cap_mim_m3_1 W=21.25 L=21.25 MF=1
+CWR ramp 0 5f
+CWV vth 0 5f
+CWT rst 0 3f
+CWP pbg 0 10f
+CWB bg 0 3f
+RTG trig 0 2k
+CLW pulse_b 0 20f
+
+* bias loads, one input mirror per block
+VMI iblim iblimd 0
+XLIM iblimd iblimd 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLDB ibdbl ibdbl 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLLP iblpf iblpf 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLSL ibslc ibslc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* closed reference with the same loads, for the operating point
+Xclosed VDD 0 pbc iblimc ibdblc iblpfc ibslcc oa_ref
+VMIC iblimc iblimcd 0
+XLIMC iblimcd iblimcd 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLDBC ibdblc ibdblc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLLPC iblpfc iblpfc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLSLC ibslcc ibslcc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* guesses for the on state: mirror gates a threshold below VDD, Vth near 0.9 V
+.nodeset v(pb)={vdd - 0.7} v(pbg)={vdd - 0.7} v(pbc)={vdd - 0.7} v(vth)=0.9
+
+.control
+set num_threads=1
+save pb pbg pbc vth i(vbreak) i(vmi) i(vmic)
+
+* check the on state against the closed reference
+op
+let i_split = i(vmi)
+let i_closed = i(vmic)
+let pb_split = v(pb)
+let pb_closed = v(pbc)
+let vth_op = v(vth)
+let i_err_pct = 100 * (i_split - i_closed) / i_closed
+let pb_err_mv = 1000 * (pb_split - pb_closed)
+echo "operating point: iref $&i_split A (closed $&i_closed A, $&i_err_pct %), pb $&pb_split V (closed $&pb_closed V, $&pb_err_mv mV), vth $&vth_op V"
+if i_closed < 0.5u or abs(i_err_pct) > 0.1 or abs(pb_err_mv) > 0.5 or vth_op < 0.6 or vth_op > 1.2
+  echo "the operating point is not the closed reference's on state: no figures"
+  quit
+end
+
+* voltage injection, then current injection
+ac dec 40 1 1g
+let v_gate = v(pbg)
+set voltage_run = $curplot
+alter @vbreak[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 1 1g
+
+* return ratio in the negative-feedback sign, and the return difference. With the + side of
+* VBREAK on the drains and IINJ into the gates, 1 + RR = 1 / (1 + i(vbreak) - v(pbg)), the
+* current from the current run and the voltage from the voltage run.
+let rd = 1 / (1 + i(vbreak) - {$voltage_run}.v_gate)
+let rr = rd - 1
+let rr_mag = mag(rr)
+let rd_mag = mag(rd)
+let count = length(rr_mag)
+if count < 360
+  echo "the sweep holds $&count points: no figures"
+  quit
+end
+
+* find the largest return ratio and the smallest return difference
+let k = 0
+let k_peak = 0
+let k_min = 0
+while k < count
+  if rr_mag[k] > rr_mag[k_peak]
+    let k_peak = k
+  end
+  if rd_mag[k] < rd_mag[k_min]
+    let k_min = k
+  end
+  let k = k + 1
+end
+
+let rr_dc = real(rr[0])
+let rr_dc_db = db(rr_mag[0])
+let rr_peak_db = db(rr_mag[k_peak])
+let f_peak_khz = real(frequency[k_peak]) / 1e3
+let ph_peak_deg = 180 / pi * ph(rr[k_peak])
+if ph_peak_deg < 0
+  let ph_peak_deg = ph_peak_deg + 360
+end
+let rd_min_db = db(rd_mag[k_min])
+let f_rd_min_khz = real(frequency[k_min]) / 1e3
+
+* open-loop corner, where the return ratio has fallen 3 dB
+let rr_db = db(rr_mag)
+let corner_db = rr_dc_db - 3
+let f_ol_hz = -1
+meas ac f_ol_hz when rr_db=$&corner_db fall=1
+echo "rr_dc = $&rr_dc"
+echo "rr_dc_db = $&rr_dc_db"
+echo "rr_peak_db = $&rr_peak_db"
+echo "f_peak_khz = $&f_peak_khz"
+echo "ph_peak_deg = $&ph_peak_deg"
+echo "f_rd_min_khz = $&f_rd_min_khz"
+echo "rd_min_db = $&rd_min_db"
+.endc
+.end
