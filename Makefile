@@ -56,7 +56,7 @@ chain-long-run: all
 # Run each block's shortest benches once at the crossings, outside CI
 CROSSINGS := ff_lowv,ss_lowrc,ff_highrc
 CROSSING_BENCHES := limiter_loop limiter_loop_pm limiter_cm_pm limiter_duty oneshot_spread \
-    oneshot_drift startup vth_pm lpf_pm lpf_range slicer_hyst slicer_offset
+    oneshot_drift startup vth_pm ref_loop lpf_pm lpf_range slicer_hyst slicer_offset
 crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    -j 2 --out build/signoff/crossings
