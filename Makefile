@@ -2,6 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(or $(HOME),/tmp)
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -10,15 +11,27 @@ STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/sti
     build/stim/chain_long_run.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain chain-mismatch chain-long-run tools-test signoff test clean
+.PHONY: all layout chain chain-mismatch chain-long-run tools-test signoff test clean
 
-all: $(NETLISTS) $(STIMULI)
+all: $(NETLISTS) $(STIMULI) layout
 
 # Netlist one leaf cell
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(XSCHEM_HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Draw the one-shot core. Magic runs in build/layout so that the cells take bare
+# names, and starts from an empty folder so that no saved cell is read back.
+layout: build/layout/oneshot_core.gds
+
+build/layout/oneshot_core.gds: layout/oneshot_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && rm -f *.mag *.gds && \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/oneshot_core.tcl < /dev/null > magic.log 2>&1
+	@if grep -q '^Error' build/layout/magic.log || [ ! -s $@ ]; then \
+	    grep '^Error' build/layout/magic.log; echo "no layout in $@"; rm -f $@; exit 1; fi
+	@grep '^oneshot_core:' build/layout/magic.log
 
 # Write the GFSK stimuli
 build/stim/chain_2mv.spice: tools/gfsk.tcl

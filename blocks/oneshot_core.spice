@@ -11,13 +11,6 @@ Xamp VDD VSS b a bg pb opamp_vth
 Xdac VDD VSS pb TRIM2 TRIM1 TRIM0 ramp trim_dac
 Xcmp VDD VSS ramp vth rst pb os_comp
 Xlat VDD VSS TRIG rst ramp PULSE_B os_latch
-XCR ramp VSS sky130_fd_pr__cap_mim_m3_1 W=21.25 L=21.25 MF=1
-
-* wire-load estimates
-CWR ramp VSS 5f
-CWV vth VSS 5f
-CWT rst VSS 3f
-CWP pb VSS 10f
-CWB bg VSS 3f
+XCR ramp VSS sky130_fd_pr__cap_mim_m3_1 W=19.35 L=19.35 MF=1
 
 .ends
