@@ -11,7 +11,7 @@ STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/sti
     build/stim/chain_long_run.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout chain chain-mismatch chain-long-run tools-test signoff test clean
+.PHONY: all layout layout-picture chain chain-mismatch chain-long-run tools-test signoff test clean
 
 all: $(NETLISTS) $(STIMULI) layout
 
@@ -32,6 +32,13 @@ build/layout/oneshot_core.gds: layout/oneshot_core.tcl
 	@if grep -q '^Error' build/layout/magic.log || [ ! -s $@ ]; then \
 	    grep '^Error' build/layout/magic.log; echo "no layout in $@"; rm -f $@; exit 1; fi
 	@grep '^oneshot_core:' build/layout/magic.log
+
+# Picture of the drawn core for the documents
+PYTHON_EXE ?= python3
+layout-picture: doc/oneshot_core_layout.png
+
+doc/oneshot_core_layout.png: build/layout/oneshot_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
 # Write the GFSK stimuli
 build/stim/chain_2mv.spice: tools/gfsk.tcl
