@@ -11,18 +11,13 @@ Xref VDD 0 pb iblim ibdbl iblpf ibslc pbg oa_ref_split
 VBREAK pb pbg DC 0 AC 1
 IINJ 0 pbg DC 0 AC 0
 
-* rest of the core on the gate side, wired as in oneshot_core, TRIM = 011, idle
+* rest of the core on the gate side, wired as in oneshot_core's schematic, TRIM = 011, idle
 Xthr VDD 0 bg pbg a b vth vth_gen
 Xamp VDD 0 b a bg pbg opamp_vth
 Xdac VDD 0 pbg 0 VDD VDD ramp trim_dac
 Xcmp VDD 0 ramp vth rst pbg os_comp
 Xlat VDD 0 trig rst ramp pulse_b os_latch
-XCR ramp 0 sky130_fd_pr__cap_mim_m3_1 W=21.25 L=21.25 MF=1
-CWR ramp 0 5f
-CWV vth 0 5f
-CWT rst 0 3f
-CWP pbg 0 10f
-CWB bg 0 3f
+XCR ramp 0 sky130_fd_pr__cap_mim_m3_1 W=19.35 L=19.35 MF=1
 RTG trig 0 2k
 CLW pulse_b 0 20f
 
