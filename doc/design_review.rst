@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan of Pohdem was read by reviewers who had only the specification and the plan, and each
-finding below was worked through by hand on a concrete case. A second round of cases came later,
-also from reading the plan, and each was then run on the blocks as built. The table keeps the
+finding below was worked through on a concrete case. A second round of cases came later, also
+from reading the plan, and each was then run on the blocks as built. The cases T1 to T8 came
+from reading the netlists and testbenches of the built chain, some with a simulation. The table keeps the
 failing case, its severity, what was done about it and the test or run that now covers it.
 
 .. list-table::
@@ -88,8 +89,9 @@ failing case, its severity, what was done about it and the test or run that now 
        offset. With 6 mV of IF the loop gain falls to a few units and the correction settles
        over tens of microseconds, so a short run reads a duty that is still moving.
      - serious
-     - The testbench runs 120 us and prints settle_mv, the averaging-node difference against
-       the difference of the outputs' means over the periods it reads.
+     - The testbench settles the averaging nodes by short pieces of IF (case T2) and prints
+       settle_mv, the averaging-node difference against the difference of the outputs' means
+       over the periods it reads.
      - project row limiter_settled (20 seeds at every corner, at most 1 mV)
    * - S3
      - The untrimmed pulse reaches 137 ns over process and the drift row allows +10 %, so the
@@ -108,3 +110,77 @@ failing case, its severity, what was done about it and the test or run that now 
        offset. The Allstot pair is 128/4 um, for about 0.65 mV of sigma.
      - project row slicer_offset (20 seeds at every corner, within ±5 mV), and a recorded
        chain run with mismatch at each corner (see the README)
+   * - T1
+     - thr_err_mv compared the threshold at 5 us with the settled mean that had seeded it, so it
+       read about 7 % of a real seed error. A 27 mV error, 75 % of half the eye, read as 2 mV.
+     - serious
+     - The chain testbench measures the threshold at the centre of bit 0 against the mean of
+       demod from that centre to the centre of bit 3 plus 0.8 us, in the same run, and prints
+       the same figure at the end of the lead as thr_lead_err_mv.
+     - project rows chain_2mv_threshold and chain_faded_threshold (±2 mV, every corner)
+   * - T2
+     - The pattern run seeded the limiter's averaging nodes from a 20 us settle run against
+       their 66 us time constant, so the chain started from a limiter neither at rest nor
+       settled. Limiter settling was shown at 2 mV only.
+     - serious
+     - Six 7 us pieces of unmodulated IF solve the averaging nodes' difference and common mode
+       by Newton steps with Broyden updates, and set the filter and threshold nodes, before the
+       pattern run starts from them. The testbench prints avg_err_mv at the first bit.
+       limiter_loop runs at 2, 6, 100 and 500 mV peak. limiter_duty starts each sample the same
+       way and runs about 40 s a sample in place of 120 us of transient.
+     - project rows chain_2mv_avg_settled and chain_faded_avg_settled (±1 mV),
+       limiter_duty_settling at four amplitudes and every corner, limiter_settled
+   * - T3
+     - With no IF the comparator's resistor-biased output rests at mid-supply, the doubler's
+       trip point. At ff_hot the doubler then drew 115 uA and the IP 381.9 uA against
+       227.4 uA with IF.
+     - serious
+     - The doubler's input stage is biased from its IB pin with a bounded current, so it draws
+       the same few microamperes whatever its input level.
+     - project rows idle_current (at most 1.05 times the current with IF) and
+       acquisition_pattern, bench chain_silence at every corner
+   * - T4
+     - The limiter's common-mode loop servoed the averages to 0.55 VDD, which the switching
+       outputs (mean VDD/2) cannot reach, so it saturated, and it had no stability bench. The
+       reference's own loop was shown only by its start-up transient.
+     - serious
+     - The common-mode loop is referred to VDD/2 from four equal resistor segments, with a
+       sensing pair of 4/2. benches/limiter_cm_pm injects a common-mode signal, and
+       benches/ref_loop breaks the reference at PB by Tian's double injection on a netlist
+       that tools/gatesplit.tcl derives from oa_ref.
+     - project rows limiter_cm_pm (at least 50 degrees) and ref_loop_margin (return difference
+       no lower than -14 dB), every corner
+   * - T5
+     - Transitions were counted only from the first sample to the last, so chatter in the
+       lead, in the first half of bit 0 and after the last sample went uncounted, and the fixed
+       1.2 us sampling delay accepted any latency from -3 to +5 us.
+     - serious
+     - tools/biterrors.tcl counts transitions from the end of the lead to the end of the run,
+       prints the median edge latency and refuses a garbled rate, lead or NaN.
+     - project rows chain_2mv_latency and chain_faded_latency (0.7 to 2.7 us); tcltest cases
+       for chatter outside the old window, a half-bit shift, a garbled rate or lead, and NaN
+   * - T6
+     - The untrimmed pulse width spread by about 8 % sigma under mismatch at tt, from MN1's
+       offset on a 68 mV VX, the small PB mirror units and the threshold op-amp's offset.
+     - serious
+     - MN1 and MN2 are 32/1 units at a ratio of 8, every PB and DAC device is a 3/20
+       pfet_01v8_lvt unit, the threshold op-amp's pair is 4 × 12/5 NMOS-lvt, and the ramp
+       comparator's pair and loads are larger. The sigma fell to 1.9 % at tt.
+     - project row oneshot_spread (20 seeds at every corner, 73 to 137 ns)
+   * - T7
+     - Start-up was judged against each run's own final value, so a reference settled part-on
+       at 65 % of its current, or a threshold 24 % low, passed.
+     - serious
+     - The startup testbench solves the intended operating point with nodesets in the same deck
+       and counts a run as never started where its final current or Vth is more than 2 % away.
+       Each ramp's measures have their own names.
+     - rows ref_startup and vth_startup, project rows ref_startup_mismatch and
+       vth_startup_mismatch, planted fault ref_startup_dead
+   * - T8
+     - The design notes swapped MN3 and MN4 of oa_ref, trim_dac's unit used m=8, and vcm was
+       decoupled by 2 pF only, against 43 mV of 2 MHz ripple at 500 mV of IF.
+     - minor
+     - The notes are corrected, the DAC units are repeated instances as in the layout, and the
+       gate-bias resistors are split with 5 pF at their midpoints and 5 pF on vcm, which leaves
+       3 to 7 mV of ripple.
+     - LVS of the drawn core (signoff/oneshot_core.toml); limiter_loop at 500 mV

@@ -131,9 +131,10 @@ is now four segments (about 1.7 Mohm) with 40 pF a side, which keeps the 2 kHz c
 **limiter_duty read the resting correction.** Each sample starts from an operating point without
 IF, where the resting loop gain of about 560 holds nearly all of the offset. With 6 mV of IF the
 loop gain falls to a few units and the correction settles with about 16 us, so a short run reads a
-duty that is still moving. The testbench now runs 120 us and prints settle_mv, the difference of
-the averaging nodes against the difference of the outputs' means over the ten periods it reads,
-which the project holds under 1 mV. The common mode of the two nodes is outside the loop and keeps
+duty that is still moving. The testbench first ran 120 us. It now settles the averaging nodes by
+short pieces, as described below under the partly settled limiter, and prints settle_mv, the
+difference of the averaging nodes against the difference of the outputs' means over the ten
+periods it reads, which the project holds under 1 mV. The common mode of the two nodes is outside the loop and keeps
 the 67 us of the RC, so it is printed (avg_cm_mv) but not held.
 
 **Without IF the comparator and the doubler rested at their trip points.** An offset-nulled linear
