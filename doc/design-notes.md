@@ -253,3 +253,10 @@ uncounted, and the fixed 1.2 us sampling latency passed any real latency from -3
 counts from the end of the lead to the end of the run, taking DATA's level at the end of the lead
 as the bit before the first, and prints the median latency of DATA's edges against the
 pattern's bit boundaries.
+
+**The drift bench ran for minutes a point.** On the extracted core one point of oneshot_drift took
+about 6.5 CPU-minutes, two runs of 2.4 us on steps of 0.1 ns, which made the two sign-off
+configurations 350 CPU-minutes of drift alone. The runs now stop after the fifth pulse (1.7 us
+and 1.45 us) on steps of at most 0.5 ns. At tt the nine points moved by 0.02 percentage points at
+most from the 0.1 ns runs, and the pulse at 1.8 V and 27 C from 100.057 to 100.045 ns (runs of
+`signoff run signoff/oneshot_core.toml`, extracted).
