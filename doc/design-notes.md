@@ -119,6 +119,12 @@ and parallel (one segment in value), RA and RB are 26 segments each, and R3 is 1
 RA against R0 sets the slope of VTH. The zero-nulling resistor of the op-amp uses three of the
 same segments.
 
+**The drawn wiring lengthened the pulse.** In the layout the ramp node also carries its trunk, the
+DAC's drain junctions and the comparator's gate, which the 5 fF estimate of the schematic did not
+hold. The ramp capacitor went from 21.25 to 19.35 um a side, which gives 100.05 ns at tt on the
+extracted core, and the schematic's wire-load estimates were removed, since every bench that
+uses the core now simulates its extraction.
+
 ## Limiter
 
 **The averaging resistor cost the offset loop its phase margin.** The first averaging network
