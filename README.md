@@ -16,8 +16,9 @@ trim pins set the charging current in eight steps.
 
 Every block is transistor level on the kit's devices. Leaf cells are xschem schematics in
 `cells/`, the blocks above them are SPICE subcircuits in `blocks/`, and the top cell is `pohdem`
-in `blocks/pohdem.spice`. Nothing is drawn yet, so every figure below is a schematic figure with
-estimated wire loads.
+in `blocks/pohdem.spice`. The one-shot core is drawn in Magic by `layout/oneshot_core.tcl`, and
+every testbench that instantiates the core simulates its extracted netlist. The other blocks are
+not drawn yet and are simulated from their schematics.
 
 ## Block diagram
 
@@ -41,6 +42,27 @@ The block currents are schematic figures at tt from the benches limiter_duty (LI
 lpf_range (LPF) and slicer_hyst (SLC). No bench measures the core alone, so its figure is
 oneshot_drift's 102.4 uA for the core with the doubler, filter and slicer that it drives, less
 those three. The trigger widths are from limiter_duty at each corner.
+
+## Layout
+
+![Layout of the one-shot core](doc/oneshot_core_layout.png)
+
+The one-shot core measures 174.3 um by 285.0 um (49,676 um², from `signoff run
+signoff/oneshot_core.toml`). Devices sit in rows of their own kind, with their source and drain
+wiring on metal 1 and metal 2 tracks between the rows and vertical trunks on metal 3. The matching
+follows the circuit:
+
+| group | arrangement |
+|---|---|
+| pnp_05v5 units | Q1 at the centre of a 3 × 3 array with the eight Q2 units around it, inside a ring of fifteen dummies and the start-up unit QS |
+| MN1 and MN2 | one row of 16/1 fingers, the two MN1 units spread among the sixteen MN2 units, dummies at the ends |
+| PB mirror and DAC units | one common-centroid array of 3/20 units, the reference's and the DAC's at the centre, a dummy at each row end |
+| BG sources of the threshold | three rows in a Latin square of a, b and vth |
+| op-amp and comparator pairs | ABBA |
+| resistors | one row of 32 um res_high_po_0p69 segments, R0 at the centre, RA and RB interleaved, R3 spread through the row, dummies at the ends |
+
+`make layout` writes build/layout/oneshot_core.gds, and `make layout-picture` draws the picture
+above from it with KLayout. DRC is clean in KLayout and Magic, and LVS matches in netgen.
 
 ## Ports
 
@@ -117,27 +139,32 @@ the pulse width.
 
 ## Using the IP
 
-You need ngspice, xschem, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), tclsh with
+You need ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), tclsh with
 tcllib, and `signoff`, the sign-off command that judges every row. Only a run whose last line is
 SIGNOFF PASS is signed off. While the open items in `signoff/pending` stand, the run ends SIGNOFF
 OPEN.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaf cells into build/cells and writes the GFSK stimuli into build/stim |
+| `make` | netlists the leaf cells into build/cells, writes the GFSK stimuli into build/stim and draws the core |
 | `make chain` | runs the whole chain at tt with 2 mV of IF and prints the sent and received bits, the bit errors and the supply current |
 | `make test` | what CI runs: the build, the Tcl tests, `signoff run` on every configuration in signoff/, then the pending list |
 | `make chain-mismatch` | both chain benches with two mismatch seeds at every corner, outside CI |
+| `make chain-long-run` | the chain at ff_hot with a run of ten equal bits, outside CI |
+| `make crossings` | each block's benches once at the crossings of doc/crossings.md, outside CI |
+| `make layout` | draws the one-shot core into build/layout |
+| `make layout-picture` | redraws doc/oneshot_core_layout.png from the layout |
 
 The stimulus is written by `tools/gfsk.tcl` (GFSK with BT = 0.5, 5 us of unmodulated IF, then the
 preamble 1010 and the data 1110 0010, with an optional 50 % fade at 36 kHz). `tools/biterrors.tcl`
 counts a bit error for each bit sampled wrong at bit centre plus 1.2 us, and for each DATA
-transition beyond the pattern's seven.
+transition beyond the pattern's own, counted from the end of the lead to the end of the run. It
+prints the median latency of the DATA edges against the pattern's.
 
 ## Open items
 
-The one-shot core is not drawn yet, and the real-number model, the trim search and the datasheet
-are not built. They stand in `signoff/pending` with their reasons, which CI prints.
+The real-number model, its planted fault, the trim search and the datasheet are not built yet.
+They stand in `signoff/pending` with their reasons, which CI prints.
 
 ## Background
 
