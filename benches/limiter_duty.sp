@@ -48,13 +48,26 @@ set avgn = "$&node"
 * mode are solved for zero residues by Newton steps on slopes taken from the first pieces and
 * updated by Broyden's rule. A plain fixed-point step diverges, because the offset loop's gain
 * is above 1 while the limiter switches, and the common mode moves the difference's residue.
+* The three pieces that take the slopes run on steps of at most 2 ns, which cost half the
+* time and shift the difference's residue by 0.3 to 0.6 mV against 0.5 ns steps. The slopes
+* hold, and the pieces that follow on 0.5 ns steps remove the shift. The first of those whose
+* residues are both under 0.1 mV, or the seventh piece, is the final run. A lower bound only
+* waits for a lucky piece, because the residue varies by about 0.1 mV between guesses a few
+* microvolts apart.
 set piece = 1
-repeat 6
+set running = 1
+repeat 7
+  if $running = 1
+  destroy all
   alterparam avgp0 = $avgp
   alterparam avgn0 = $avgn
   reset
-  save out xlim.outn xlim.avgp xlim.avgn
-  tran 0.5n 7.1u 0 0.5n
+  save out trig xlim.outn xlim.avgp xlim.avgn vsensel#branch vsensed#branch
+  if $piece < 4
+    tran 0.5n 7.1u 0 2n
+  else
+    tran 0.5n 7.1u 0 0.5n
+  end
   meas tran m_out avg v(out) from=2u to=7u
   meas tran m_outn avg v(xlim.outn) from=2u to=7u
   meas tran m_avgp avg v(xlim.avgp) from=2u to=7u
@@ -70,7 +83,21 @@ repeat 6
   let c_mv = 1000 * f_cm
   echo "settling piece $piece: averaging difference from $&u_mv mV, residue $&f_mv mV, common-mode residue $&c_mv mV"
 
-* two pieces for the slopes, then Newton steps with Broyden updates of the slopes
+* stop at a small residue on fine steps, or after the last piece
+  if $piece > 3
+    if abs(f_diff) < 1e-4 and abs(f_cm) < 1e-4
+      set running = 0
+    end
+  end
+  if $piece = 7
+    set running = 0
+  end
+  end
+
+* Take two pieces for the slopes, each stepping towards the root by a guessed slope (a loop
+* gain of 3 and none for the common mode) so that the slopes hold near it, then Newton steps
+* with Broyden updates of the slopes.
+  if $running = 1
   let next_diff = u_diff
   let next_cm = u_cm
   if $piece = 1
@@ -78,22 +105,36 @@ repeat 6
     set base_cm = "$&u_cm"
     set base_f_diff = "$&f_diff"
     set base_f_cm = "$&f_cm"
-    let next_diff = u_diff + 2m
+    let delta = f_diff / 4
+    if abs(delta) < 2m
+      let delta = 2m
+      if f_diff < 0
+        let delta = -2m
+      end
+    end
+    let next_diff = u_diff + delta
   end
   if $piece = 2
-    let j11 = (f_diff - $base_f_diff) / 2m
-    let j21 = (f_cm - $base_f_cm) / 2m
+    let j11 = (f_diff - $base_f_diff) / (u_diff - $base_diff)
+    let j21 = (f_cm - $base_f_cm) / (u_diff - $base_diff)
     set j11 = "$&j11"
     set j21 = "$&j21"
+    let delta = $base_f_cm
+    if abs(delta) < 10m
+      let delta = 10m
+      if $base_f_cm < 0
+        let delta = -10m
+      end
+    end
     let next_diff = $base_diff
-    let next_cm = $base_cm + 10m
+    let next_cm = $base_cm + delta
   end
   if $piece > 2
     let j11 = $j11
     let j21 = $j21
     if $piece = 3
-      let j12 = (f_diff - $base_f_diff) / 10m
-      let j22 = (f_cm - $base_f_cm) / 10m
+      let j12 = (f_diff - $base_f_diff) / (u_cm - $base_cm)
+      let j22 = (f_cm - $base_f_cm) / (u_cm - $base_cm)
       let u_diff = $base_diff
       let u_cm = $base_cm
       let f_diff = $base_f_diff
@@ -101,8 +142,14 @@ repeat 6
     else
       let j12 = $j12
       let j22 = $j22
-      let s1 = u_diff - $base_diff
-      let s2 = u_cm - $base_cm
+    end
+
+* Keep the slopes across the change of step, because the 2 ns residues carry the shift. Update
+* them only on a step of the difference over 0.1 mV, because smaller steps read the residue's
+* variation and gave wrong slopes.
+    let s1 = u_diff - $base_diff
+    let s2 = u_cm - $base_cm
+    if $piece > 4 and abs(s1) > 1e-4
       let r1 = (f_diff - $base_f_diff) - (j11 * s1 + j12 * s2)
       let r2 = (f_cm - $base_f_cm) - (j21 * s1 + j22 * s2)
       let norm = s1 * s1 + s2 * s2 + 1e-18
@@ -131,16 +178,11 @@ repeat 6
   set avgn = "$&node"
   let node = $piece + 1
   set piece = "$&node"
-  destroy all
+  end
 end
 
-* Final run from the settled nodes, as long as a piece. The nodes no longer move, so the
+* The final run is the last piece, on 0.5 ns steps. The nodes no longer move, so the
 * outputs repeat every period.
-alterparam avgp0 = $avgp
-alterparam avgn0 = $avgn
-reset
-save out trig xlim.outn xlim.avgp xlim.avgn vsensel#branch vsensed#branch
-tran 0.5n 7.1u 0 0.5n
 let vmid = supply / 2
 
 * duty over ten IF periods from 2 us, the same periods as the pieces read
@@ -156,6 +198,8 @@ echo "duty_pct = $&duty"
 * the nodes' values, which is the residue that still moves the nodes. At the loop gain of
 * about 4 that 6 mV leaves, a residue of r moves the duty by about 0.2*r/V from its settled
 * value.
+* Drop the pieces' means first, because a failed measure keeps its old value.
+unlet m_out m_outn m_avgp m_avgn
 meas tran m_out avg v(out) from=$&t_first to=$&t_last
 meas tran m_outn avg v(xlim.outn) from=$&t_first to=$&t_last
 meas tran m_avgp avg v(xlim.avgp) from=$&t_first to=$&t_last

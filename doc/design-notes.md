@@ -234,6 +234,19 @@ outputs carry the timestep's error, and over three periods that moved the residu
 ten periods from 2 us, in the pieces and in the final run, and settle_mv lies between 0.04 and
 0.67 mV over the 60 samples of the three corners.
 
+**Slopes updated from 0.5 ns residues went wrong.** To save time, limiter_duty takes its slopes
+from three pieces on steps of at most 2 ns, which cost less than half of a piece on 0.5 ns steps
+but read the difference's residue 0.3 to 0.6 mV off. The pieces that follow run on 0.5 ns steps
+and stop at the first whose residues are both under 0.1 mV. On 0.5 ns steps the residue still
+varies by up to 0.2 mV between guesses a few microvolts apart, so a Broyden update from a step of
+0.02 to 0.04 mV gave a slope of the wrong size, and the next piece landed 0.2 to 0.4 mV off
+(seeds 1 and 2 at tt and ff_hot). The slopes are now updated only on steps of the difference over
+0.1 mV, and a bound of 0.05 mV was dropped, because it ran most samples to the seventh piece. The
+first slope piece steps towards the root, because a step of 2 mV away from it read a slope 10 %
+under the one at the root, and at a start 11 mV off (ss_cold, seed 4) the first Newton step left
+a residue of 12 mV. The same variation limits settle_mv itself, which moved by up to 0.1 mV when
+the final guess moved by 0.02 mV.
+
 **At ss_cold the filter had not forgotten the start by 4.5 us.** Each piece starts with the
 one-shot idle and the filter's nodes held, and at ss_cold demod was still 7 mV under its final
 mean at 3 to 4.5 us, so the seeds reproduced a wrong mean and thr_lead_err_mv read -8.6 mV. The
