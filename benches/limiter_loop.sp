@@ -22,7 +22,9 @@ CTRIG trig 0 20f
 .control
 set num_threads=1
 save out vdd xlim.avgp xlim.avgn
-tran 0.5n 42u 0 0.5n
+* Steps of at most 2 ns moved the last duty by under 0.01 percentage points from 0.5 ns steps,
+* and the settling times by under 0.1 ns, in 40 % of the time.
+tran 0.5n 42u 0 2n
 let vmid = v(vdd)[0]/2
 let t_start = 2u
 
