@@ -26,8 +26,9 @@ XLSL ibslc ibslc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 .control
 set num_threads=1
 save v(half) v(pulse_b)
-* steps of at most 0.5 ns read the pulse within 0.02 ns of a 0.1 ns step
-tran 0.1n 1u 0 0.5n
+* Steps of at most 1 ns read the pulse 0.02 ns under 0.5 ns steps. The run ends at 0.9 us,
+* after the end of the widest pulse that the row passes (0.813 us).
+tran 0.1n 0.9u 0 1n
 
 * time the pulse of the third trigger (0.676 us)
 * The latch can start set from the operating point, so edges are counted from 0.62 us on.
