@@ -26,8 +26,8 @@ XLSL ibslc ibslc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.5
 .control
 set num_threads=1
 save v(half) v(pulse_b)
-* Steps of at most 1 ns read the pulse 0.02 ns under 0.5 ns steps. The run ends at 0.9 us,
-* after the end of the widest pulse that the row passes (0.813 us).
+* Steps of at most 1 ns read the pulse 0.015 to 0.03 ns under 0.5 ns steps. The run ends at
+* 0.9 us, after the end of the widest pulse that the row passes (0.813 us).
 tran 0.1n 0.9u 0 1n
 
 * time the pulse of the third trigger (0.676 us)
