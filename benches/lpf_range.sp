@@ -85,7 +85,9 @@ echo "peaking_db = $&peak_db"
 echo "group_delay_us = $&delay_us"
 
 * settle on the slow pulse train
-tran 0.5n 15u 9.5u
+* Steps of at most 1 ns moved demod_err_mv by 0.14 mV at most from the default of 0.5 ns (the
+* output step), in two thirds of the time. At 2 ns it moved by 0.3 mV at ff_hot.
+tran 0.5n 15u 9.5u 1n
 meas tran in_mean avg v(inp) from=10u to=14.952u
 meas tran out_mean avg v(outp) from=10u to=14.952u
 meas tran out_pp pp v(outp) from=10u to=14.952u
