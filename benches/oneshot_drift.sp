@@ -31,18 +31,18 @@ save v(half) v(pulse_b) v(xcore.ramp) v(xcore.vth) v(trig) i(VDD)
 set run_ok = 0
 
 * measure at the run's own supply and temperature
-* A step of at most 0.5 ns reads the pulse within 0.02 ns of a 0.1 ns step at a quarter of the
-* time points. The fifth pulse (1.2 us) is within 0.01 ns of the fourth.
-tran 0.1n 1.7u 0 0.5n
+* The third pulse (0.68 us) is read, on steps of at most 1 ns. At tt, 1.8 V and 27 C it was
+* within 0.05 ns of the fifth pulse on steps of 0.1 ns.
+tran 0.1n 0.95u 0 1n
 let tfall = -1
 let trise = -1
 let vthrun = -1
 let iddrun = 0
-meas tran tfall when v(pulse_b)=v(half) fall=5
-meas tran trise when v(pulse_b)=v(half) rise=5
-meas tran vthrun avg v(xcore.vth) from=1.19u to=1.666u
+meas tran tfall when v(pulse_b)=v(half) fall=3
+meas tran trise when v(pulse_b)=v(half) rise=3
+meas tran vthrun avg v(xcore.vth) from=0.438u to=0.914u
 * supply current of the core with the doubler, filter and slicer that it drives, over one period
-meas tran iddrun avg i(VDD) from=1.19u to=1.666u
+meas tran iddrun avg i(VDD) from=0.438u to=0.914u
 if tfall > 0
   if trise > tfall
     if vthrun > 0
@@ -60,11 +60,11 @@ end
 alterparam vdd=1.8
 reset
 option temp=27
-tran 0.1n 1.45u 0 0.5n
+tran 0.1n 0.85u 0 1n
 let tfall0 = -1
 let trise0 = -1
-meas tran tfall0 when v(pulse_b)=v(half) fall=5
-meas tran trise0 when v(pulse_b)=v(half) rise=5
+meas tran tfall0 when v(pulse_b)=v(half) fall=3
+meas tran trise0 when v(pulse_b)=v(half) rise=3
 if tfall0 > 0
   if trise0 > tfall0
     if $run_ok > 0

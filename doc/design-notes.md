@@ -275,7 +275,9 @@ pattern's bit boundaries.
 
 **The drift bench ran for minutes a point.** On the extracted core one point of oneshot_drift took
 about 6.5 CPU-minutes, two runs of 2.4 us on steps of 0.1 ns, which made the two sign-off
-configurations 350 CPU-minutes of drift alone. The runs now stop after the fifth pulse (1.7 us
-and 1.45 us) on steps of at most 0.5 ns. At tt the nine points moved by 0.02 percentage points at
-most from the 0.1 ns runs, and the pulse at 1.8 V and 27 C from 100.057 to 100.045 ns (runs of
-`signoff run signoff/oneshot_core.toml`, extracted).
+configurations 350 CPU-minutes of drift alone. The runs now stop after the third pulse (0.95 us
+and 0.85 us) on steps of at most 1 ns, which takes about 30 s a point. Against the fifth pulse on
+0.1 ns steps the nine points at tt moved by 0.03 percentage points at most, and against the
+fifth pulse on 0.5 ns steps the 27 points of the three corners moved by 0.03 points at most
+(`signoff run signoff/oneshot_core.toml` and `signoff sim signoff/oneshot_core.toml
+oneshot_drift`, extracted).
