@@ -33,7 +33,13 @@ xload DATA 0 0 VDDL VDDL data_b sky130_fd_sc_hd__inv_2
 .ic v(xdut.xlim.avgp)={avgp0} v(xdut.xlim.avgn)={avgn0}
 .ic v(xdut.lim_out)={avgp0} v(xdut.xlim.outn)={avgn0}
 .ic v(xdut.demod)={demod0} v(xdut.xslc.thr)={thr0}
+.ic v(xdut.xslc.mean1)={thr0} v(xdut.xslc.mean2)={thr0}
 .ic v(xdut.xlpf.sk1)={sk1_0} v(xdut.xlpf.sk2)={sk2_0} v(xdut.xlpf.sk3)={sk3_0}
+
+* Start the slicer's latch with DATA at 0. With demod and the threshold within the
+* hysteresis the operating point can land in either state, and a DATA edge kicks the
+* threshold's 10 pF by about 0.8 mV, so the seed would move between pieces.
+.ic v(xdut.xslc.xcomparator.x)={vdd - 0.5} v(xdut.xslc.xcomparator.y)={vdd - 0.1}
 
 .control
 set num_threads=1
@@ -62,9 +68,10 @@ set sk3 = "$&node"
 * less nodes' mean) by Newton steps on slopes taken from the first pieces and updated by
 * Broyden's rule. A plain fixed-point step diverges, because the offset loop's gain is above 1
 * while the limiter switches, and the common mode moves the difference's residue.
-* The filter's nodes take the means of the last piece. The threshold takes the mean of demod
-* less its own shift up to the end of the lead, because demod is disturbed while the pulse
-* train starts from the operating point and the threshold's RC keeps that disturbance.
+* The filter's nodes take the means of the last piece. The threshold's three nodes take the
+* mean of demod less the threshold's own shift up to the end of the lead, because demod is
+* disturbed while the pulse train starts from the operating point and the threshold's RC
+* keeps that disturbance.
 set piece = 1
 repeat 6
   alterparam avgp0 = $avgp
@@ -76,7 +83,10 @@ repeat 6
   alterparam sk3_0 = $sk3
   reset
   save xdut.lim_out xdut.xlim.outn xdut.xlim.avgp xdut.xlim.avgn xdut.demod xdut.xslc.thr xdut.xlpf.sk1 xdut.xlpf.sk2 xdut.xlpf.sk3
-  tran 2n 7u
+* Steps may grow to 10 ns between edges, because the extracted core runs twice as slow as its
+* schematic. At ff_hot this moved a piece's mean of demod by 0.5 mV and the one-shot's pulse
+* by 0.04 ns, and the threshold takes the same shift.
+  tran 2n 7u 0 10n
   meas tran m_out avg v(xdut.lim_out) from=5.5u to=7u
   meas tran m_outn avg v(xdut.xlim.outn) from=5.5u to=7u
   meas tran m_avgp avg v(xdut.xlim.avgp) from=5.5u to=7u
@@ -181,7 +191,7 @@ alterparam modulate = 1
 reset
 save v(DATA) phase xdut.demod xdut.xslc.thr xdut.lim_out xdut.xlim.outn xdut.xlim.avgp xdut.xlim.avgn i(vdd)
 let t_stop = pattern_lead + pattern_count * pattern_bit - 1.5u
-tran 2n $&t_stop
+tran 2n $&t_stop 0 10n
 
 * supply current over the whole run
 meas tran idd avg i(vdd) from=0 to=$&t_stop

@@ -35,7 +35,7 @@ IF_IN ──►[LIM]── lim_out ──►[DBL]── trig ──►[ONE-SHOT 
 | DBL | RC delay, common-source stage, inverter and transmission gates, a trigger of 19 to 32 ns at each edge over the three corners | doubler | 1.2 uA |
 | ONE-SHOT CORE | Oguey-Aebischer reference with start-up and the bias outputs of every block, Banba threshold, ramp comparator, reset-dominant latch, 3-bit current DAC | oa_ref, vth_gen, opamp_vth, os_comp, os_latch, trim_dac | about 50 uA |
 | LPF | third-order unity-gain Sallen-Key Butterworth at 400 kHz around a two-stage Miller op-amp | opamp_lpf | 45 uA |
-| SLC | Allstot hysteresis comparator against an RC mean of demod (3.3 Mohm and 20 pF, τ of 65 us) | allstot_comp | 6 uA |
+| SLC | Allstot hysteresis comparator against an RC mean of demod (three sections of 1.65 Mohm with 5, 5 and 10 pF, main pole at 65 us) | allstot_comp | 6 uA |
 
 The block currents are schematic figures at tt from the benches limiter_duty (LIM and DBL),
 lpf_range (LPF) and slicer_hyst (SLC). No bench measures the core alone, so its figure is

@@ -20,6 +20,20 @@ from 1.46 to 0.8 pF (12 MHz crossover). Peaking is now 0.06 to 0.2 dB.
 alone. The kit's model gives about 994 ohm/um plus 1.2 kohm of contact ends at tt, and the
 lengths are now set from simulated values.
 
+**The threshold followed the first bit.** With the threshold settled on the carrier, a single
+mean of 3.3 Mohm and 20 pF followed the first half of bit 0 by 1.7 to 2.0 mV at tt and ss_cold
+(schematic core) and by 2.2 mV at ff_hot. Runs of the lead and four bits at ff_hot (extracted
+core) gave thr_err_mv of -3.27 mV at 2 mV and -3.15 mV with the fade, of which about 1 mV had
+built up over the lead, where the first bit's Gaussian edge already lowers demod by up to
+15 mV. The mean is now three sections of 1.65 Mohm with 5, 5 and 10 pF. Its main pole stays at
+65 us, and a new level reaches the threshold with zero slope, so the first half of bit 0 moves
+it by under 0.1 mV. The results below are from whole chain runs with the extracted core.
+
+| bench | corner | thr_err_mv | thr_lead_err_mv | avg_err_mv | latency | bit errors | idd |
+|---|---|---|---|---|---|---|---|
+| chain_2mv | ff_hot | -1.403 | -1.385 | 0.530 | 1.744 us | 0 | 257.8 uA |
+| chain_6mv_faded | ff_hot | -0.939 | -0.923 | 0.505 | 1.763 us | 0 | 256.1 uA |
+
 **The larger slicer pair cost filter phase margin.** Its gate loads demod, and the margin fell
 from 77 to 66 degrees at typical. This was kept, because the lowest margin anywhere is 62
 degrees. The lpf_pm testbench carries a copy of the network and a slicer on the op-amp side of
@@ -178,22 +192,31 @@ adaptive threshold with the settled mean of demod and printed the threshold at 5
 same number, so it read only the first 7 % of the RC's approach and a 27 mV seed error read as
 2 mV. thr_err_mv is now the threshold at the centre of the first bit less the mean of demod over
 the preamble (centre of bit 0 to centre of bit 3, 0.8 us late for the filter), both from the
-pattern run, and thr_lead_err_mv gives the same difference at the end of the lead. With the
-threshold settled at the end of the lead (thr_lead_err_mv within 0.7 mV at tt and ss_cold), the
-first half of bit 0 still pulls it by 1.7 to 2.0 mV, so thr_err_mv reads -2.67 mV at tt and
--1.99 mV (2 mV) and -1.72 mV (faded) at ss_cold. This is the RC threshold's own response to the
-first bit, and the rows chain_2mv_threshold and chain_faded_threshold stay unmet at tt (and
-at ff_hot, below).
+pattern run, and thr_lead_err_mv gives the same difference at the end of the lead.
 
-**At ff_hot the level of demod moves with the IF.** With the threshold settled on the
-unmodulated IF, thr_lead_err_mv reads -4.2 mV at 2 mV and +5.0 mV with the fade, so thr_err_mv
-reads -6.2 and +2.7 mV there. The settling pieces give the carrier's level of demod as
-1.2974 V at 2 mV and 1.3065 V at 6 mV (1.0781 V at both at tt), so at ff_hot demod rises by 9 mV
-from 2 to 6 mV of IF, and the fade moves it with the amplitude. At 2 mV the 1010 preamble also
-averages 1.3008 V, 3.5 mV above the carrier's level, although its mean frequency is the
-carrier's. The chain_2mv deck that signoff wrote at ff_hot, rerun in ngspice with the pattern
-off, held demod at 1.2973 V from 8 to 40 us, so the pieces had settled. No fix was made in the
-testbenches. The cause lies in the limiter, doubler or one-shot at the fast corner.
+**At ff_hot the level of demod moved with the IF.** With the schematic core, thr_lead_err_mv
+read -4.2 mV at 2 mV and +5.0 mV with the fade at ff_hot, and the settling pieces put the
+carrier's level of demod at 1.2974 V at 2 mV and 1.3065 V at 6 mV. The drawn core does not
+show this. Its pulse at ff_hot is 87.23 to 87.26 ns whether the interval before it is 245 or
+255 ns (first piece of chain_2mv). In the whole runs the six pieces' means of demod lie within
+0.7 mV and the last three within 0.05 mV, the 2 mV and 6 mV carriers lie 0.5 mV apart, and the
+threshold's seed converges to 0.02 mV (chain_2mv and chain_6mv_faded at ff_hot, extracted
+core).
+
+**The threshold's seed moved with the latch's start.** Without an initial state for the
+slicer's latch, the sixth piece at ff_hot put the threshold 0.8 mV from where the fifth had, in
+both chain testbenches, although the seeds had barely moved. With demod within the hysteresis
+of the threshold, the operating point can start DATA either way, and the edge that follows
+moves the threshold. The chain testbench now starts DATA at 0 in every run, and the last
+pieces agree within 0.04 mV.
+
+**The extracted core doubled the chain's run time.** The first 7 us piece of chain_2mv at ff_hot
+took 124 s with the extracted core against 58 s with its schematic, and a whole chain run took over 30 minutes.
+The chain testbenches now let steps grow to 10 ns between edges, and the piece takes 87 s. This
+moved its mean of demod by 0.5 mV and the pulse by 0.04 ns. trtol=1 moved them by 0.4 mV and
+0.05 ns at 45 % more time, and reltol=1e-3 put the edges on a 1 ns grid with pulses alternating
+between 86.0 and 87.1 ns, so neither was kept. chain_2mv and chain_6mv_faded still take 25 to
+26 minutes at ff_hot on a shared machine.
 
 **The chain started from a partly settled limiter.** The averaging nodes were seeded from a
 20 us run, against their 66 us RC. The chain and limiter_duty testbenches now run short pieces of
