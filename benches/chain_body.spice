@@ -37,8 +37,8 @@ xload DATA 0 0 VDDL VDDL data_b sky130_fd_sc_hd__inv_2
 .ic v(xdut.xlpf.sk1)={sk1_0} v(xdut.xlpf.sk2)={sk2_0} v(xdut.xlpf.sk3)={sk3_0}
 
 * Start the slicer's latch with DATA at 0. With demod and the threshold within the
-* hysteresis the operating point can land in either state, and a DATA edge kicks the
-* threshold's 10 pF by about 0.8 mV, so the seed would move between pieces.
+* hysteresis the operating point can land in either state, and at ff_hot the threshold at the
+* end of the lead then moved by 0.8 mV from one piece to the next.
 .ic v(xdut.xslc.xcomparator.x)={vdd - 0.5} v(xdut.xslc.xcomparator.y)={vdd - 0.1}
 
 .control
