@@ -31,8 +31,13 @@ it by under 0.1 mV. The results below are from whole chain runs with the extract
 
 | bench | corner | thr_err_mv | thr_lead_err_mv | avg_err_mv | latency | bit errors | idd |
 |---|---|---|---|---|---|---|---|
+| chain_2mv | tt | -1.245 | -1.068 | 0.494 | 2.085 us | 0 | 224.5 uA |
+| chain_2mv | ss_cold | -0.707 | -0.268 | 0.388 | 2.172 us | 0 | 198.5 uA |
 | chain_2mv | ff_hot | -1.403 | -1.385 | 0.530 | 1.744 us | 0 | 257.8 uA |
 | chain_6mv_faded | ff_hot | -0.939 | -0.923 | 0.505 | 1.763 us | 0 | 256.1 uA |
+
+The slower rise lengthens the time to 63 % of a step (tau_us of slicer_hyst) to 75.2, 88.9
+and 61.0 us at tt, ss_cold and ff_hot, and the hysteresis is unchanged (14.9, 13.5 and 12.0 mV).
 
 **The larger slicer pair cost filter phase margin.** Its gate loads demod, and the margin fell
 from 77 to 66 degrees at typical. This was kept, because the lowest margin anywhere is 62
