@@ -72,7 +72,8 @@ failing case, its severity, what was done about it and the test or run that now 
      - An adaptive threshold with a 40 us time constant moves 46 to 55 % of half the eye over
        a 3-bit run.
      - minor
-     - Time constant of 65 us nominal (about 3.3 Mohm and 20 pF), 51 to 80 us over corners.
+     - A main pole of 65 us nominal (three RC sections of 1.65 Mohm with 5, 5 and 10 pF),
+       whose step reaches 63 % in 61 to 89 us over corners.
      - row chain_faded_6mv at every corner
    * - S1
      - Below pnp turn-on the threshold op-amp sees equal currents in equal resistors, so its
@@ -127,7 +128,7 @@ failing case, its severity, what was done about it and the test or run that now 
        by Newton steps with Broyden updates, and set the filter and threshold nodes, before the
        pattern run starts from them. The testbench prints avg_err_mv at the first bit.
        limiter_loop runs at 2, 6, 100 and 500 mV peak. limiter_duty starts each sample the same
-       way and runs about 40 s a sample in place of 120 us of transient.
+       way, in five to seven pieces in place of 120 us of transient.
      - project rows chain_2mv_avg_settled and chain_faded_avg_settled (±1 mV),
        limiter_duty_settling at four amplitudes and every corner, limiter_settled
    * - T3
