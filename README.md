@@ -32,16 +32,17 @@ IF_IN ──►[LIM]── lim_out ──►[DBL]── trig ──►[ONE-SHOT 
 
 | block | contents | leaf cells | current at tt |
 |---|---|---|---|
-| LIM | on-chip input coupling, a first stage with its offset-correction pair, two gain stages and a comparator with complementary outputs, each output averaged by about 1.7 Mohm and 40 pF | lim_first, lim_stage, lim_comp | 90 uA |
-| DBL | RC delay, common-source stage, inverter and transmission gates, a trigger of 19 to 32 ns at each edge over the three corners | doubler | 1.2 uA |
-| ONE-SHOT CORE | Oguey-Aebischer reference with start-up and the bias outputs of every block, Banba threshold, ramp comparator, reset-dominant latch, 3-bit current DAC | oa_ref, vth_gen, opamp_vth, os_comp, os_latch, trim_dac | about 50 uA |
+| LIM | on-chip input coupling, a first stage with its offset-correction pair, two gain stages and a comparator with complementary outputs, each output averaged by about 1.7 Mohm and 40 pF | lim_first, lim_stage, lim_comp | 85 to 95 uA |
+| DBL | RC delay, common-source stage, inverter and transmission gates, a trigger of 19 to 33 ns at each edge over the three corners | doubler | 3.0 to 3.2 uA |
+| ONE-SHOT CORE | Oguey-Aebischer reference with start-up and the bias outputs of every block, Banba threshold, ramp comparator, reset-dominant latch, 3-bit current DAC | oa_ref, vth_gen, opamp_vth, os_comp, os_latch, trim_dac | about 81 uA |
 | LPF | third-order unity-gain Sallen-Key Butterworth at 400 kHz around a two-stage Miller op-amp | opamp_lpf | 45 uA |
 | SLC | Allstot hysteresis comparator against an RC mean of demod (three sections of 1.65 Mohm with 5, 5 and 10 pF, main pole at 65 us) | allstot_comp | 6 uA |
 
-The block currents are schematic figures at tt from the benches limiter_duty (LIM and DBL),
-lpf_range (LPF) and slicer_hyst (SLC). No bench measures the core alone, so its figure is
-oneshot_drift's 102.4 uA for the core with the doubler, filter and slicer that it drives, less
-those three. The trigger widths are from limiter_duty at each corner.
+The block currents are from the run named under Results, at tt: limiter_duty over its 20
+seeds (LIM and DBL), lpf_range (LPF) and slicer_hyst (SLC), all on schematics. No bench measures
+the core alone, so its figure is oneshot_drift's 135.3 uA for the extracted core with the
+doubler, filter and slicer that it drives, less those three. The trigger widths are from
+limiter_duty at each corner.
 
 ## Layout
 
@@ -76,66 +77,79 @@ above from it with KLayout. DRC is clean in KLayout and Magic, and LVS matches i
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, simulated in ngspice 45 on the
-kit's models by `signoff sim signoff/pohdem.toml BENCH` on 2026-12-22. A range is the worst
-over the row's supplies, temperatures or mismatch seeds at that corner. The corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
-and C).
+Every figure below is from the `.ci/run` of 2026-12-23 on a clean clone of commit 296c2bd
+(`signoff run signoff/pohdem.toml` and `signoff run signoff/oneshot_core.toml`), simulated in
+ngspice 45 on the kit's models. The column "netlist" says which core each bench simulates:
+"extracted" is the one-shot core extracted from its layout by Magic with its wiring
+capacitance, with the other blocks of the bench on their schematics, and "schematic" means that
+the bench holds no core or holds it as a schematic. A range is the worst over the row's supplies,
+temperatures or mismatch seeds at that corner. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| chain_typ_2mv, bit errors at 2 mV | 0 | 0 | | | chain_2mv |
-| chain_faded_6mv, bit errors at 6 mV faded | 0 | 0 | 0 | 0 | chain_6mv_faded |
-| chain_2mv_all (stretch), bit errors at 2 mV | 0 | 0 | 0 | 0 | chain_2mv |
-| supply_current | at most 650 uA | 196.9 uA | (175.7 uA) | (227.4 uA) | chain_2mv |
-| oneshot_drift, untrimmed | ±10 % | -2.58 to +0.82 % | -3.52 to +0.93 % | -1.86 to +0.78 % | oneshot_drift |
-| pulse width at 1.8 V, 27 C | | 100.0 ns | 113.3 ns | 87.6 ns | oneshot_drift |
-| limiter_duty, 20 seeds | 45 to 55 % | 49.79 to 51.22 % | 49.36 to 51.03 % | 50.32 to 51.64 % | limiter_duty |
-| lpf_pm | at least 50 deg | 66.3 deg | 70.3 deg | 63.9 deg | lpf_pm |
-| vth_pm | at least 50 deg | 80.8 deg | 81.1 deg | 80.6 deg | vth_pm |
-| limiter_loop_pm | at least 50 deg | 76.8 deg | 69.0 deg | 81.7 deg | limiter_loop_pm |
-| ref_startup, -40 and 85 C | at most 20 us | | 6.46 us | 7.28 us | startup |
-| vth_startup, -40 and 85 C | at most 20 us | | 0.95 us | 0.80 us | startup |
-| model_gain | ±10 % | not built | not built | not built | model |
+| row | limit | tt | ss_cold | ff_hot | bench | netlist |
+|---|---|---|---|---|---|---|
+| chain_typ_2mv, bit errors at 2 mV | 0 | 0 | | | chain_2mv | extracted |
+| chain_faded_6mv, bit errors at 6 mV faded | 0 | 0 | 0 | 0 | chain_6mv_faded | extracted |
+| chain_2mv_all (stretch), bit errors at 2 mV | 0 | 0 | 0 | 0 | chain_2mv | extracted |
+| supply_current | at most 650 uA | 224.5 uA | (198.5 uA) | (257.8 uA) | chain_2mv | extracted |
+| oneshot_drift, untrimmed | ±10 % | -2.08 to +1.11 % | -2.78 to +1.39 % | -1.84 to +0.86 % | oneshot_drift | extracted |
+| oneshot_drift_extracted, untrimmed | ±10 % | ODX_TT | ODX_SS | ODX_FF | oneshot_drift | extracted |
+| pulse width at 1.8 V, 27 C | | 100.0 ns | 112.2 ns | 89.0 ns | oneshot_drift | extracted |
+| limiter_duty, 20 seeds | 45 to 55 % | 48.46 to 50.69 % | 47.84 to 50.52 % | 48.89 to 50.81 % | limiter_duty | schematic |
+| lpf_pm | at least 50 deg | 66.5 deg | 70.6 deg | 64.0 deg | lpf_pm | schematic |
+| vth_pm | at least 50 deg | 85.7 deg | 90.4 deg | 81.8 deg | vth_pm | schematic |
+| limiter_loop_pm | at least 50 deg | 75.6 deg | 68.1 deg | 80.7 deg | limiter_loop_pm | schematic |
+| ref_startup, -40 and 85 C | at most 20 us | | 8.26 us | 11.84 us | startup | extracted |
+| vth_startup, -40 and 85 C | at most 20 us | | 2.42 us | 1.40 us | startup | extracted |
+| model_gain | ±10 % | not built | not built | not built | model | |
 
+oneshot_drift_extracted is the row of the drawn core's own configuration, on the same bench.
 The project holds these rows of its own as well.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| chain_2mv_threshold | ±2 mV | 1.03 mV | 1.14 mV | -0.26 mV | chain_2mv |
-| chain_faded_threshold | ±2 mV | 1.03 mV | 1.13 mV | 1.16 mV | chain_6mv_faded |
-| limiter_settled, 20 seeds | at most 1 mV | 0.21 mV | 0.29 mV | 0.15 mV | limiter_duty |
-| limiter_duty_settling | at most 5 us | 1.02 us | 1.02 us | 1.01 us | limiter_loop |
-| lpf_input_range, gain at 0.58 V | 0.99 to 1.01 | 1.000 | 1.001 | 1.000 | lpf_range |
-| lpf_slow_pulse, 151 ns at 2.12 MHz | ±5 mV | 0.03 mV | -0.08 mV | 0.26 mV | lpf_range |
-| slicer_hysteresis | 10 to 24 mV | 14.9 mV | 13.5 mV | 12.0 mV | slicer_hyst |
-| slicer_input_range, hysteresis at 0.58 V | 10 to 24 mV | 15.3 mV | 13.8 mV | 12.4 mV | slicer_hyst |
-| slicer_offset, 20 seeds | ±5 mV | -0.86 to 1.06 mV | -0.98 to 1.17 mV | -0.89 to 1.07 mV | slicer_offset |
-| slicer_hysteresis_mismatch, 20 seeds | 10 to 24 mV | 12.7 to 16.8 mV | 10.9 to 15.8 mV | 10.5 to 13.3 mV | slicer_offset |
-| ref_startup_mismatch, 10 seeds | at most 20 us | | 7.70 us | 8.78 us | startup |
-| vth_startup_mismatch, 10 seeds | at most 20 us | | 1.12 us | 0.88 us | startup |
+| row | limit | tt | ss_cold | ff_hot | bench | netlist |
+|---|---|---|---|---|---|---|
+| chain_2mv_threshold | ±2 mV | -1.25 mV | -0.71 mV | -1.40 mV | chain_2mv | extracted |
+| chain_faded_threshold | ±2 mV | -1.26 mV | -0.56 mV | -0.94 mV | chain_6mv_faded | extracted |
+| chain_2mv_avg_settled | ±1 mV | 0.49 mV | 0.39 mV | 0.53 mV | chain_2mv | extracted |
+| chain_faded_avg_settled | ±1 mV | 0.51 mV | 0.94 mV | 0.51 mV | chain_6mv_faded | extracted |
+| chain_2mv_latency | 0.7 to 2.7 us | 2.09 us | 2.17 us | 1.74 us | chain_2mv | extracted |
+| chain_faded_latency | 0.7 to 2.7 us | 2.08 us | 2.18 us | 1.76 us | chain_6mv_faded | extracted |
+| idle_current, no IF against IF | at most 1.05 | IDLE_TT | IDLE_SS | IDLE_FF | chain_silence | extracted |
+| acquisition_pattern, bits received after acquisition | at least 12 | ACQB_TT | ACQB_SS | ACQB_FF | chain_silence | extracted |
+| oneshot_spread, untrimmed, 20 seeds | 73 to 137 ns | 97.1 to 104.0 ns | 108.1 to 118.0 ns | 85.2 to 90.3 ns | oneshot_spread | extracted |
+| limiter_settled, 20 seeds | at most 1 mV | 0.05 to 0.27 mV | 0.07 to 0.25 mV | 0.05 to 0.35 mV | limiter_duty | schematic |
+| limiter_duty_settling, 2, 6, 100 and 500 mV | at most 5 us | 1.02 us | 0.53 us | 1.02 us | limiter_loop | schematic |
+| limiter_cm_pm | at least 50 deg | 96.4 deg | 97.0 deg | 97.0 deg | limiter_cm_pm | schematic |
+| ref_loop_margin, least return difference | at least -14 dB | -11.94 dB | -12.38 dB | -11.72 dB | ref_loop | schematic |
+| lpf_input_range, gain at 0.58 V | 0.99 to 1.01 | 1.000 | 1.001 | 1.000 | lpf_range | schematic |
+| lpf_slow_pulse, 151 ns at 2.12 MHz | ±5 mV | 0.04 mV | -0.12 mV | 0.11 mV | lpf_range | schematic |
+| slicer_hysteresis | 10 to 24 mV | 14.9 mV | 13.5 mV | 12.0 mV | slicer_hyst | schematic |
+| slicer_input_range, hysteresis at 0.58 V | 10 to 24 mV | 15.3 mV | 13.8 mV | 12.4 mV | slicer_hyst | schematic |
+| slicer_offset, 20 seeds | ±5 mV | -0.99 to 0.98 mV | -1.08 to 1.03 mV | -1.00 to 0.97 mV | slicer_offset | schematic |
+| slicer_hysteresis_mismatch, 20 seeds | 10 to 24 mV | 13.5 to 16.7 mV | 11.9 to 15.6 mV | 11.1 to 13.2 mV | slicer_offset | schematic |
+| ref_startup_mismatch, 10 seeds | at most 20 us | | 8.57 us | 12.78 us | startup | extracted |
+| vth_startup_mismatch, 10 seeds | at most 20 us | | 2.47 us | 1.44 us | startup | extracted |
 
-limiter_duty_settling counts the first IF period as unsettled whatever its duty, so its
-least value is the end of that period, about 1.0 us. The figures above are at that floor, which
-means every later period lies within 48 to 52 %.
+From IF start after 6 us of silence, the first correct bit comes after ACQ_TT, ACQ_SS and ACQ_FF
+us at tt, ss_cold and ff_hot (chain_silence, acq_us), because the threshold mean must first
+travel from the idle level of demod to the level with IF. A receiver should therefore send a
+preamble of at least that length after it turns the IF on.
 
-The filter corner is 400.7, 335.5 and 492.9 kHz at tt, ss_cold and ff_hot, and the adaptive
-threshold's time constant is 65.0, 77.8 and 52.7 us (lpf_range and slicer_hyst).
+limiter_duty_settling counts the first IF period that it reads as unsettled whatever its duty,
+so its least value is the end of that period, 0.5 to 1.0 us. The figures above are at that
+floor, which means every later period lies within 48 to 52 %.
+
+The filter corner is 400.5, 335.3 and 492.8 kHz at tt, ss_cold and ff_hot (lpf_range). The
+threshold mean reaches 63 % of a step in 75.2, 89.0 and 61.0 us (slicer_hyst, tau_us).
 
 ### Chain runs with mismatch
 
 The chain rows run without mismatch in CI. `make chain-mismatch` runs both chain benches with two
-fixed mismatch seeds at each corner, which takes about half an hour. Its results, from
-`signoff sim signoff/pohdem.toml BENCH --corner CORNER --samples 2` on 2026-12-22 (schematic),
-follow. The spread of demod comes mostly from the threshold generator's mismatch, which moves
-the pulse width.
-
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| chain_2mv, bit errors | 0, 0 | 0, 0 | 0, 0 |
-| chain_6mv_faded, bit errors | 0, 0 | 0, 0 | 0, 0 |
-| chain_2mv, thr_err_mv | 0.49 to 0.91 | 0.90 to 1.15 | 1.01 to 1.73 |
-| chain_2mv, mean demod before the pattern | 1.050 to 1.158 V | 0.849 to 0.993 V | 1.279 to 1.363 V |
+fixed mismatch seeds at each corner, outside CI. It has not been run since the core was drawn
+and the threshold mean became three sections, so no figures are given here. The spread of the
+pulse width under mismatch, which moves demod, is held by the row oneshot_spread. Before the
+matched units of the core it came mostly from the reference current (MN1's offset on a small
+VX and the small PB mirror units), and less from the threshold generator.
 
 ## Using the IP
 

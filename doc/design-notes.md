@@ -259,8 +259,9 @@ nodes' values as well for the operating point.
 **Three IF periods read the residue to about 0.5 mV.** The edge times of the rail-to-rail
 outputs carry the timestep's error, and over three periods that moved the residue by 0.3 to
 0.7 mV from one run to the next, near the 1 mV limit of limiter_settled. limiter_duty now reads
-ten periods from 2 us, in the pieces and in the final run, and settle_mv lies between 0.04 and
-0.67 mV over the 60 samples of the three corners.
+ten periods from 2 us, in the pieces and in the final run. settle_mv then lay between 0.04 and
+0.67 mV over the 60 samples of the three corners, and lies between 0.05 and 0.35 mV with the
+pieces that stop on a residue bound (the CI run named in the README).
 
 **Slopes updated from 0.5 ns residues went wrong.** To save time, limiter_duty takes its slopes
 from three pieces on steps of at most 2 ns, which cost less than half of a piece on 0.5 ns steps
