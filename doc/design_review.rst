@@ -166,7 +166,8 @@ failing case, its severity, what was done about it and the test or run that now 
      - serious
      - MN1 and MN2 are 32/1 units at a ratio of 8, every PB and DAC device is a 3/20
        pfet_01v8_lvt unit, the threshold op-amp's pair is 4 × 12/5 NMOS-lvt, and the ramp
-       comparator's pair and loads are larger. The sigma fell to 1.9 % at tt.
+       comparator's pair and loads are larger. On the extracted core the sigma is 1.8, 2.3 and
+       1.5 % at tt, ss_cold and ff_hot (20 seeds each).
      - project row oneshot_spread (20 seeds at every corner, 73 to 137 ns)
    * - T7
      - Start-up was judged against each run's own final value, so a reference settled part-on
