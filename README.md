@@ -185,5 +185,6 @@ They stand in `signoff/pending` with their reasons, which CI prints.
 The design ports "A 2 MHz GFSK Integrated Demodulator" (Vo Tuan Nam, Doan Duy and Ho Quang Tay,
 ICDREC, Vietnam National University Ho Chi Minh City) from 130 nm at 3.3 V to SKY130 at 1.8 V.
 The published threshold is a bandgap with an LDO, which the 1.8 V supply has no headroom for, so
-Pohdem sums a VEB and a ΔVEB current into one resistor instead. The design review of the plan is
-in `doc/design_review.rst`, and the failures met while designing are in `doc/design-notes.md`.
+Pohdem sums a VEB and a ΔVEB current into one resistor instead. The design review of the plan and
+of the built chain is in `doc/design_review.rst`, the runs at the crossings of the corners are in
+`doc/crossings.md`, and the failures met while designing are in `doc/design-notes.md`.

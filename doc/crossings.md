@@ -46,3 +46,13 @@ Every row holds at every crossing. The slowest start-up of the reference is at f
 -40 C (11.2 us against 20 us). The filter corner spans 297 to 555 kHz over the crossings, wider
 than over the sign-off corners, because its R and C no longer track its op-amp, and its gain and
 phase margin stay within their rows.
+
+## Long run of equal bits
+
+A run of equal bits lets the adaptive threshold drift toward demod, so the edge after it has the
+least overdrive. `make chain-long-run` sends 1010 0000 0000 0101 at 2 mV at ff_hot, where the
+hysteresis is least, with the extracted core. Its run on 2026-12-23 (`signoff sim
+crossings/crossings.toml chain_long_run --corner ff_hot`) received every bit, with no extra
+transition and a median latency of 1.72 us. The least overdrive over the bits that DATA must
+switch to was 10.8 mV, against the 6.0 mV of half the hysteresis, and over the equal bits demod
+never came closer than 8.4 mV to the threshold on the wrong side. thr_err_mv read -1.47 mV.
