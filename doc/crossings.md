@@ -54,5 +54,6 @@ least overdrive. `make chain-long-run` sends 1010 0000 0000 0101 at 2 mV at ff_h
 hysteresis is least, with the extracted core. Its run on 2026-12-23 (`signoff sim
 crossings/crossings.toml chain_long_run --corner ff_hot`) received every bit, with no extra
 transition and a median latency of 1.72 us. The least overdrive over the bits that DATA must
-switch to was 10.8 mV, against the 6.0 mV of half the hysteresis, and over the equal bits demod
-never came closer than 8.4 mV to the threshold on the wrong side. thr_err_mv read -1.47 mV.
+switch to was 10.8 mV, against the 6.0 mV of half the hysteresis, and over the middle half of
+each equal bit demod stayed at least 8.4 mV on that bit's side of the threshold. thr_err_mv read
+-1.47 mV.
