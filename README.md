@@ -93,7 +93,7 @@ temperatures or mismatch seeds at that corner. The corners are tt (1.8 V, 27 C),
 | chain_2mv_all (stretch), bit errors at 2 mV | 0 | 0 | 0 | 0 | chain_2mv | extracted |
 | supply_current | at most 650 uA | 224.5 uA | (198.5 uA) | (257.8 uA) | chain_2mv | extracted |
 | oneshot_drift, untrimmed | ±10 % | -2.08 to +1.11 % | -2.78 to +1.39 % | -1.84 to +0.86 % | oneshot_drift | extracted |
-| oneshot_drift_extracted, untrimmed | ±10 % | ODX_TT | ODX_SS | ODX_FF | oneshot_drift | extracted |
+| oneshot_drift_extracted, untrimmed | ±10 % | -2.08 to +1.11 % | -2.78 to +1.39 % | -1.84 to +0.86 % | oneshot_drift | extracted |
 | pulse width at 1.8 V, 27 C | | 100.0 ns | 112.2 ns | 89.0 ns | oneshot_drift | extracted |
 | limiter_duty, 20 seeds | 45 to 55 % | 48.46 to 50.69 % | 47.84 to 50.52 % | 48.89 to 50.81 % | limiter_duty | schematic |
 | lpf_pm | at least 50 deg | 66.5 deg | 70.6 deg | 64.0 deg | lpf_pm | schematic |
@@ -114,8 +114,8 @@ The project holds these rows of its own as well.
 | chain_faded_avg_settled | ±1 mV | 0.51 mV | 0.94 mV | 0.51 mV | chain_6mv_faded | extracted |
 | chain_2mv_latency | 0.7 to 2.7 us | 2.09 us | 2.17 us | 1.74 us | chain_2mv | extracted |
 | chain_faded_latency | 0.7 to 2.7 us | 2.08 us | 2.18 us | 1.76 us | chain_6mv_faded | extracted |
-| idle_current, no IF against IF | at most 1.05 | IDLE_TT | IDLE_SS | IDLE_FF | chain_silence | extracted |
-| acquisition_pattern, bits received after acquisition | at least 12 | ACQB_TT | ACQB_SS | ACQB_FF | chain_silence | extracted |
+| idle_current, no IF against IF | at most 1.05 | 1.016 | 1.005 | 1.016 | chain_silence | extracted |
+| acquisition_pattern, bits received after acquisition | at least 12 | 20 | 1 (missed) | 28 | chain_silence | extracted |
 | oneshot_spread, untrimmed, 20 seeds | 73 to 137 ns | 97.1 to 104.0 ns | 108.1 to 118.0 ns | 85.2 to 90.3 ns | oneshot_spread | extracted |
 | limiter_settled, 20 seeds | at most 1 mV | 0.05 to 0.27 mV | 0.07 to 0.25 mV | 0.05 to 0.35 mV | limiter_duty | schematic |
 | limiter_duty_settling, 2, 6, 100 and 500 mV | at most 5 us | 1.02 us | 0.53 us | 1.02 us | limiter_loop | schematic |
@@ -130,7 +130,7 @@ The project holds these rows of its own as well.
 | ref_startup_mismatch, 10 seeds | at most 20 us | | 8.57 us | 12.78 us | startup | extracted |
 | vth_startup_mismatch, 10 seeds | at most 20 us | | 2.47 us | 1.44 us | startup | extracted |
 
-From IF start after 6 us of silence, the first correct bit comes after ACQ_TT, ACQ_SS and ACQ_FF
+From IF start after 6 us of silence, the first correct bit comes after 233, 392 and 167
 us at tt, ss_cold and ff_hot (chain_silence, acq_us), because the threshold mean must first
 travel from the idle level of demod to the level with IF. A receiver should therefore send a
 preamble of at least that length after it turns the IF on.
@@ -178,7 +178,10 @@ prints the median latency of the DATA edges against the pattern's.
 ## Open items
 
 The real-number model, its planted fault, the trim search and the datasheet are not built yet.
-They stand in `signoff/pending` with their reasons, which CI prints.
+acquisition_pattern is missed at ss_cold: after the silence only the last bit of the 48 is
+received in a correct run. They stand in `signoff/pending` with their reasons, which CI prints.
+`make test` took 105 minutes on an 8-core machine, most of it the 406 us chain_silence runs on
+the extracted core (63 to 100 minutes each).
 
 ## Background
 

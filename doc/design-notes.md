@@ -310,3 +310,11 @@ and 0.85 us) on steps of at most 1 ns, which takes about 30 s a point. Against t
 fifth pulse on 0.5 ns steps the 27 points of the three corners moved by 0.03 points at most
 (`signoff run signoff/oneshot_core.toml` and `signoff sim signoff/oneshot_core.toml
 oneshot_drift`, extracted).
+
+**The three-section threshold mean slowed acquisition at ss_cold.** The three sections rise
+from a step with zero slope, and the threshold reaches 63 % of a step in 89 us at ss_cold
+against 78 us before. After 6 us of silence the first bit from which every bit is right came at
+392 us, so only one bit of the 48 was received after it, against the 12 that acquisition_pattern
+asks (tt 233 us and 20 bits, ff_hot 167 us and 28 bits; chain_silence, extracted core, the CI
+run named in the README). This is the first recorded attempt. The row stays unmet until the
+threshold acquires faster after silence or the pattern is lengthened.
