@@ -7,11 +7,11 @@ XSCHEM_HOME := $(or $(HOME),/tmp)
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/stim/chain_silence.spice \
+STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/stim/chain_acquisition.spice \
     build/stim/chain_long_run.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout-picture chain chain-mismatch chain-long-run crossings tools-test signoff test clean
+.PHONY: all layout layout-picture chain chain-mismatch chain-long-run chain-acquisition crossings tools-test signoff test clean
 
 all: $(NETLISTS) $(STIMULI) layout
 
@@ -51,8 +51,8 @@ build/stim/chain_6mv_faded.spice: tools/gfsk.tcl
 build/stim/chain_long_run.spice: tools/gfsk.tcl
 	tclsh tools/gfsk.tcl -bits 1010000000000101 -out $@
 
-# The lead is the silence of benches/chain_silence.sp (t_on)
-build/stim/chain_silence.spice: tools/gfsk.tcl
+# The lead is the silence of benches/chain_acquisition.sp (t_on)
+build/stim/chain_acquisition.spice: tools/gfsk.tcl
 	tclsh tools/gfsk.tcl -bits 101011100010101011100010101011100010101011100010 -lead 6e-6 -tail 2e-6 -out $@
 
 # Run the whole chain at typical
@@ -73,6 +73,11 @@ chain-long-run: all
 	signoff sim crossings/crossings.toml chain_long_run --corner ff_hot -j 1 --out build/signoff/chain_long_run
 	@cat build/signoff/chain_long_run/spec/chain_long_run/ff_hot/post.log
 
+# Run the chain from silence into 48 bits at each corner, outside CI
+chain-acquisition: all
+	signoff sim crossings/crossings.toml chain_acquisition --corner tt,ss_cold,ff_hot -j 3 \
+	    --out build/signoff/chain_acquisition
+
 # Run each block's shortest benches once at the crossings, outside CI
 CROSSINGS := ff_lowv,ss_lowrc,ff_highrc
 CROSSING_BENCHES := limiter_loop limiter_loop_pm limiter_cm_pm limiter_duty oneshot_spread \
@@ -84,11 +89,25 @@ crossings: all
 tools-test:
 	tclsh tests/all.tcl
 
-# Sign off every configuration, then print what stays open
+# Sign off every configuration, then print what stays open. The whole chain's configuration
+# takes every core; the others are short and run beside it on two cores, their output
+# printed when they end.
+MAIN_CONFIG := signoff/pohdem.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/signoff
+	@status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config -j 2 > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "signoff run $(MAIN_CONFIG)"; \
+	signoff run $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config"; cat build/signoff/$$name.log; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

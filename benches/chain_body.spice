@@ -41,6 +41,10 @@ xload DATA 0 0 VDDL VDDL data_b sky130_fd_sc_hd__inv_2
 * end of the lead then moved by 0.8 mV from one piece to the next.
 .ic v(xdut.xslc.xcomparator.x)={vdd - 0.5} v(xdut.xslc.xcomparator.y)={vdd - 0.1}
 
+* KLU in place of the default sparse solver: about 7 % faster on the whole chain, and at tt
+* the figures moved by 0.02 mV at most
+.options klu
+
 .control
 set num_threads=1
 
@@ -65,15 +69,25 @@ set sk3 = "$&node"
 * over its last three IF periods, after the filter has forgotten the start: at ss_cold it
 * still moves demod by 7 mV at 4.5 us.
 * The averaging nodes' difference and common mode are solved for zero residue (outputs' mean
-* less nodes' mean) by Newton steps on slopes taken from the first pieces and updated by
-* Broyden's rule. A plain fixed-point step diverges, because the offset loop's gain is above 1
-* while the limiter switches, and the common mode moves the difference's residue.
+* less nodes' mean) by Newton steps, starting from slopes of -3.3 and -1.15 and no cross terms
+* and updated by Broyden's rule. The first difference's slope is the secant from the start to
+* the root of earlier runs at the three corners and both amplitudes (-1.7 to -4.6), because the
+* slope at the start is steeper than the secant and overshoots. A plain fixed-point step
+* diverges, because the offset loop's gain is above 1 while the limiter switches.
 * The filter's nodes take the means of the last piece. The threshold's three nodes take the
 * mean of demod less the threshold's own shift up to the end of the lead, because demod is
 * disturbed while the pulse train starts from the operating point and the threshold's RC
-* keeps that disturbance.
+* keeps that disturbance. That step cuts the threshold's error about thirtyfold a piece.
+* The pieces stop from the third on, once both residues are under 0.1 mV and the threshold is
+* within 1 mV, or after the sixth.
 set piece = 1
+set running = 1
+set j11 = -3.3
+set j12 = 0
+set j21 = 0
+set j22 = -1.15
 repeat 6
+  if $running = 1
   alterparam avgp0 = $avgp
   alterparam avgn0 = $avgn
   alterparam demod0 = $demod
@@ -109,61 +123,44 @@ repeat 6
   let c_mv = 1000 * f_cm
   echo "settling piece $piece: averaging difference from $&u_mv mV, residue $&f_mv mV, common-mode residue $&c_mv mV"
 
-* two pieces for the slopes, then Newton steps with Broyden updates of the slopes
-  let next_diff = u_diff
-  let next_cm = u_cm
-  if $piece = 1
-    set base_diff = "$&u_diff"
-    set base_cm = "$&u_cm"
-    set base_f_diff = "$&f_diff"
-    set base_f_cm = "$&f_cm"
-    let next_diff = u_diff + 2m
-  end
-  if $piece = 2
-    let j11 = (f_diff - $base_f_diff) / 2m
-    let j21 = (f_cm - $base_f_cm) / 2m
-    set j11 = "$&j11"
-    set j21 = "$&j21"
-    let next_diff = $base_diff
-    let next_cm = $base_cm + 10m
-  end
-  if $piece > 2
-    let j11 = $j11
-    let j21 = $j21
-    if $piece = 3
-      let j12 = (f_diff - $base_f_diff) / 10m
-      let j22 = (f_cm - $base_f_cm) / 10m
-      let u_diff = $base_diff
-      let u_cm = $base_cm
-      let f_diff = $base_f_diff
-      let f_cm = $base_f_cm
-    else
-      let j12 = $j12
-      let j22 = $j22
-      let s1 = u_diff - $base_diff
-      let s2 = u_cm - $base_cm
+* Update the slopes by Broyden's rule on a step over 0.1 mV, because smaller steps read the
+* residue's variation between pieces and give wrong slopes
+  let j11 = $j11
+  let j12 = $j12
+  let j21 = $j21
+  let j22 = $j22
+  if $piece > 1
+    let s1 = u_diff - $base_diff
+    let s2 = u_cm - $base_cm
+    if abs(s1) + abs(s2) > 1e-4
       let r1 = (f_diff - $base_f_diff) - (j11 * s1 + j12 * s2)
       let r2 = (f_cm - $base_f_cm) - (j21 * s1 + j22 * s2)
-      let norm = s1 * s1 + s2 * s2 + 1e-18
+      let norm = s1 * s1 + s2 * s2
       let j11 = j11 + r1 * s1 / norm
       let j12 = j12 + r1 * s2 / norm
       let j21 = j21 + r2 * s1 / norm
       let j22 = j22 + r2 * s2 / norm
     end
-    let det = j11 * j22 - j12 * j21
-    if abs(det) > 1e-9
-      let next_diff = u_diff - (j22 * f_diff - j12 * f_cm) / det
-      let next_cm = u_cm - (j11 * f_cm - j21 * f_diff) / det
-    end
-    set j11 = "$&j11"
-    set j12 = "$&j12"
-    set j21 = "$&j21"
-    set j22 = "$&j22"
-    set base_diff = "$&u_diff"
-    set base_cm = "$&u_cm"
-    set base_f_diff = "$&f_diff"
-    set base_f_cm = "$&f_cm"
   end
+
+* Newton step of both averaging guesses
+  let next_diff = u_diff
+  let next_cm = u_cm
+  let det = j11 * j22 - j12 * j21
+  if abs(det) > 1e-9
+    let next_diff = u_diff - (j22 * f_diff - j12 * f_cm) / det
+    let next_cm = u_cm - (j11 * f_cm - j21 * f_diff) / det
+  end
+  set j11 = "$&j11"
+  set j12 = "$&j12"
+  set j21 = "$&j21"
+  set j22 = "$&j22"
+  set base_diff = "$&u_diff"
+  set base_cm = "$&u_cm"
+  set base_f_diff = "$&f_diff"
+  set base_f_cm = "$&f_cm"
+
+* next guesses of every slow node
   let node = next_cm + next_diff / 2
   set avgp = "$&node"
   let node = next_cm - next_diff / 2
@@ -174,10 +171,20 @@ repeat 6
   set sk1 = "$&m_sk1"
   set sk2 = "$&m_sk2"
   set sk3 = "$&m_sk3"
+
+* stop on small residues from the third piece
+  if $piece > 2
+    if abs(f_diff) < 1e-4 and abs(f_cm) < 1e-4 and abs(thr_end - m_demod) < 1e-3
+      set running = 0
+    end
+  end
   let node = $piece + 1
   set piece = "$&node"
   destroy all
+  end
 end
+let pieces = $piece - 1
+echo "settling pieces: $&pieces"
 
 * send the pattern, every slow node starting at its settled value
 alterparam avgp0 = $avgp

@@ -1,5 +1,4 @@
-Pohdem chain, silence then 2 mV GFSK
-.include build/stim/chain_silence.spice
+Pohdem chain, supply current in silence and with a 2 mV IF
 
 .include blocks/limiter.spice
 .include blocks/doubler.spice
@@ -8,95 +7,45 @@ Pohdem chain, silence then 2 mV GFSK
 .include blocks/slicer.spice
 .include blocks/pohdem.spice
 
-* t_on must equal the -lead that the Makefile gives tools/gfsk.tcl for this stimulus
-.param amp=2m fif=2e6 t_on=6u
+.param amp=2m fif=2e6 t_on=10u
 
 * supplies, the load's apart from the IP's
 vdd VDD 0 {vdd}
 vload VDDL 0 {vdd}
 
-* IF generator with a 1 kohm source, held at 0 V until the gate opens
-vgate gate 0 pwl(0 0 {t_on} 0 {t_on+10n} 1)
-bif if_source 0 V = {amp} * v(gate) * sin(2 * pi * {fif} * time + v(phase))
+* Unmodulated IF through 1 kohm, held at 0 V until t_on. The first half period has half the
+* amplitude, as in the chain testbench, so that the IF starts at zero mean.
+bif if_source 0 V = {amp} * (time < {t_on} ? 0 : (time < {t_on + 0.25u} ? 0.5 : 1))
++ * sin(2 * pi * {fif} * (time - {t_on}))
 rsource if_source IF_IN 1k
 
 * IP, untrimmed (TRIM = 011), DATA loaded by an inverter
 xdut VDD 0 IF_IN 0 VDD VDD DATA pohdem
 xload DATA 0 0 VDDL VDDL data_b sky130_fd_sc_hd__inv_2
 
+* KLU in place of the default sparse solver, as in the chain testbench
+.options klu
+
 .control
 set num_threads=1
-save v(DATA) v(VDD) i(vdd)
+save i(vdd)
 
-* silence, then the pattern repeated four times from the opening of the gate
-let t_on = 6u
-let bit_time = 1/120e3
-let latency = 1.2u
-compose expected values 1 0 1 0 1 1 1 0 0 0 1 0 1 0 1 0 1 1 1 0 0 0 1 0 1 0 1 0 1 1 1 0 0 0 1 0 1 0 1 0 1 1 1 0 0 0 1 0
-let bits = length(expected)
-let t_end = t_on + bits*bit_time + latency + 0.5u
-* steps up to 10 ns between edges, as in the chain testbench
-tran 2n $&t_end 0 10n
-let vmid = v(vdd)[0]/2
+* silence from the operating point, then 16 us of IF
+tran 2n 26u 0 10n
 
-* supply current in silence and with the IF
+* Supply current in silence from 5 us, because over the first 3 us the chain still leaves its
+* operating point and draws 2 % more at ff_hot, and with IF after its first 6 us
 let idd_idle = 1
 let idd_if = 1
-meas tran idd_idle avg i(vdd) from=2u to=6u
-meas tran idd_if avg i(vdd) from=16u to=66u
+meas tran idd_idle avg i(vdd) from=5u to=10u
+meas tran idd_if avg i(vdd) from=16u to=26u
 if idd_idle < 0 and idd_if < 0
-  let idd_idle_ua = -idd_idle*1e6
-  let idd_if_ua = -idd_if*1e6
-  let idle_ratio = idd_idle/idd_if
+  let idd_idle_ua = -idd_idle * 1e6
+  let idd_if_ua = -idd_if * 1e6
+  let idle_ratio = idd_idle / idd_if
   echo "idd_idle_ua = $&idd_idle_ua"
   echo "idd_if_ua = $&idd_if_ua"
   echo "idle_ratio = $&idle_ratio"
-end
-
-* DATA transitions, each at the time of its first sample on the new side
-let high = v(DATA) gt $&vmid
-let points = length(high)
-let change = abs(high[1,points-1] - high[0,points-2])
-let change_time = time[1,points-1]
-
-* sample every bit at its centre plus the latency, and count the transitions up to the next
-let clean = vector(bits)
-set rx = ""
-let k = 0
-while k < bits
-  let t_sample = t_on + (k + 0.5)*bit_time + latency
-  let sample = -1
-  meas tran sample find v(DATA) at=$&t_sample
-  let bit = sample gt $&vmid
-  set rx = "$rx$&bit"
-  let ok = bit eq expected[k]
-  if k < bits - 1
-    let t_next = t_sample + bit_time
-    let window = change * (change_time gt t_sample) * (change_time le t_next)
-    let seen = mean(window)*length(window)
-    let wanted = abs(expected[k+1] - expected[k])
-    let ok = ok and (seen eq wanted)
-  end
-  let clean[k] = ok
-  let k = k + 1
-end
-echo "received $rx"
-
-* acquisition: the first bit from which every bit and transition is right
-let first = bits
-let k = bits - 1
-while k >= 0
-  if clean[k] eq 0
-    break
-  end
-  let first = k
-  let k = k - 1
-end
-let bits_acquired = bits - first
-echo "bits_acquired = $&bits_acquired"
-if first < bits
-  let acq_us = first*bit_time*1e6
-  echo "acq_us = $&acq_us"
 end
 .endc
 .end
