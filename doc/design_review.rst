@@ -124,8 +124,8 @@ failing case, its severity, what was done about it and the test or run that now 
        their 66 us time constant, so the chain started from a limiter neither at rest nor
        settled. Limiter settling was shown at 2 mV only.
      - serious
-     - Six 7 us pieces of unmodulated IF solve the averaging nodes' difference and common mode
-       by Newton steps with Broyden updates, and set the filter and threshold nodes, before the
+     - Three to six 7 us pieces of unmodulated IF solve the averaging nodes' difference and
+       common mode by Newton steps with Broyden updates, and set the filter and threshold nodes, before the
        pattern run starts from them. The testbench prints avg_err_mv at the first bit.
        limiter_loop runs at 2, 6, 100 and 500 mV peak. limiter_duty starts each sample the same
        way, in five to seven pieces in place of 120 us of transient.
@@ -138,8 +138,9 @@ failing case, its severity, what was done about it and the test or run that now 
      - serious
      - The doubler's input stage is biased from its IB pin with a bounded current, so it draws
        the same few microamperes whatever its input level.
-     - project rows idle_current (at most 1.05 times the current with IF) and
-       acquisition_pattern, bench chain_silence at every corner
+     - project row idle_current (at most 1.05 times the current with IF), bench chain_silence
+       at every corner. The acquisition after silence runs outside CI (make
+       chain-acquisition) and its row acquisition_pattern is open at ss_cold
    * - T4
      - The limiter's common-mode loop servoed the averages to 0.55 VDD, which the switching
        outputs (mean VDD/2) cannot reach, so it saturated, and it had no stability bench. The

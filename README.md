@@ -77,7 +77,7 @@ above from it with KLayout. DRC is clean in KLayout and Magic, and LVS matches i
 
 ## Results
 
-Every figure below is from the `.ci/run` of 2026-12-23 on a clean clone of commit 296c2bd
+Every figure below is from the `.ci/run` of 2026-12-23 on a clean clone of commit bdd5fea
 (`signoff run signoff/pohdem.toml` and `signoff run signoff/oneshot_core.toml`), simulated in
 ngspice 45 on the kit's models. The column "netlist" says which core each bench simulates:
 "extracted" is the one-shot core extracted from its layout by Magic with its wiring
@@ -108,14 +108,13 @@ The project holds these rows of its own as well.
 
 | row | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| chain_2mv_threshold | ±2 mV | -1.25 mV | -0.71 mV | -1.40 mV | chain_2mv | extracted |
-| chain_faded_threshold | ±2 mV | -1.26 mV | -0.56 mV | -0.94 mV | chain_6mv_faded | extracted |
-| chain_2mv_avg_settled | ±1 mV | 0.49 mV | 0.39 mV | 0.53 mV | chain_2mv | extracted |
-| chain_faded_avg_settled | ±1 mV | 0.51 mV | 0.94 mV | 0.51 mV | chain_6mv_faded | extracted |
+| chain_2mv_threshold | ±2 mV | -1.27 mV | -0.72 mV | -1.40 mV | chain_2mv | extracted |
+| chain_faded_threshold | ±2 mV | -1.25 mV | -0.55 mV | -0.95 mV | chain_6mv_faded | extracted |
+| chain_2mv_avg_settled | ±1 mV | 0.50 mV | 0.46 mV | 0.53 mV | chain_2mv | extracted |
+| chain_faded_avg_settled | ±1 mV | 0.51 mV | 0.48 mV | 0.51 mV | chain_6mv_faded | extracted |
 | chain_2mv_latency | 0.7 to 2.7 us | 2.09 us | 2.17 us | 1.74 us | chain_2mv | extracted |
 | chain_faded_latency | 0.7 to 2.7 us | 2.08 us | 2.18 us | 1.76 us | chain_6mv_faded | extracted |
-| idle_current, no IF against IF | at most 1.05 | 1.016 | 1.005 | 1.016 | chain_silence | extracted |
-| acquisition_pattern, bits received after acquisition | at least 12 | 20 | 1 (missed) | 28 | chain_silence | extracted |
+| idle_current, no IF against IF | at most 1.05 | 1.017 | 1.005 | 1.031 | chain_silence | extracted |
 | oneshot_spread, untrimmed, 20 seeds | 73 to 137 ns | 97.1 to 104.0 ns | 108.1 to 118.0 ns | 85.2 to 90.3 ns | oneshot_spread | extracted |
 | limiter_settled, 20 seeds | at most 1 mV | 0.05 to 0.27 mV | 0.07 to 0.25 mV | 0.05 to 0.35 mV | limiter_duty | schematic |
 | limiter_duty_settling, 2, 6, 100 and 500 mV | at most 5 us | 1.02 us | 0.53 us | 1.02 us | limiter_loop | schematic |
@@ -130,10 +129,15 @@ The project holds these rows of its own as well.
 | ref_startup_mismatch, 10 seeds | at most 20 us | | 8.57 us | 12.78 us | startup | extracted |
 | vth_startup_mismatch, 10 seeds | at most 20 us | | 2.47 us | 1.44 us | startup | extracted |
 
-From IF start after 6 us of silence, the first correct bit comes after 233, 392 and 167
-us at tt, ss_cold and ff_hot (chain_silence, acq_us), because the threshold mean must first
-travel from the idle level of demod to the level with IF. A receiver should therefore send a
-preamble of at least that length after it turns the IF on.
+After silence the IP needs several time constants of the threshold mean before it decides
+right, because the threshold must travel from the idle level of demod to its level with IF. From
+IF start after 6 us of silence the first correct bit came after 233, 392 and 167 us at tt,
+ss_cold and ff_hot, so a receiver should send a preamble of at least that length after it turns
+the IF on. This run of the whole chain is too long for CI and runs with `make chain-acquisition`.
+Its project row acquisition_pattern, the whole 12-bit pattern received after acquisition in a
+48-bit run, is met at tt (20 bits) and ff_hot (28 bits) and missed at ss_cold (1 bit). These
+figures are from the CI run of 296c2bd, in which the same deck ran under the name chain_silence
+(Crossings, Acquisition after silence).
 
 limiter_duty_settling counts the first IF period that it reads as unsettled whatever its duty,
 so its least value is the end of that period, 0.5 to 1.0 us. The figures above are at that
@@ -165,6 +169,7 @@ OPEN.
 | `make test` | what CI runs: the build, the Tcl tests, `signoff run` on every configuration in signoff/, then the pending list |
 | `make chain-mismatch` | both chain benches with two mismatch seeds at every corner, outside CI |
 | `make chain-long-run` | the chain at ff_hot with a run of ten equal bits, outside CI |
+| `make chain-acquisition` | the chain from silence into 48 bits of IF at every corner, outside CI |
 | `make crossings` | each block's benches once at the crossings of doc/crossings.md, outside CI |
 | `make layout` | draws the one-shot core into build/layout |
 | `make layout-picture` | redraws doc/oneshot_core_layout.png from the layout |
@@ -178,10 +183,12 @@ prints the median latency of the DATA edges against the pattern's.
 ## Open items
 
 The real-number model, its planted fault, the trim search and the datasheet are not built yet.
-acquisition_pattern is missed at ss_cold: after the silence only the last bit of the 48 is
-received in a correct run. They stand in `signoff/pending` with their reasons, which CI prints.
-`make test` took 105 minutes on an 8-core machine, most of it the 406 us chain_silence runs on
-the extracted core (63 to 100 minutes each).
+acquisition_pattern is missed at ss_cold, where only the last bit of the 48 is received after
+acquisition. They stand in `signoff/pending` with their reasons, which CI prints. `make test` took
+38 minutes on a clean clone on an 8-core machine, against the 30 that CI aims at, and used 274
+CPU-minutes. The six chain runs on the extracted core take 21 to 24 minutes each and 130
+CPU-minutes together, and limiter_duty's 60 mismatch samples take 65, so eight cores cannot finish
+in 30 minutes at the integration accuracy that the threshold rows need (Design notes, Benches).
 
 ## Background
 

@@ -57,3 +57,21 @@ transition and a median latency of 1.72 us. The least overdrive over the bits th
 switch to was 10.8 mV, against the 6.0 mV of half the hysteresis, and over the middle half of
 each equal bit demod stayed at least 8.4 mV on that bit's side of the threshold. thr_err_mv read
 -1.47 mV.
+
+## Acquisition after silence
+
+After silence the threshold mean must travel from the idle level of demod to its level with IF,
+which takes several of its time constants, so the acquisition needs 406 us of the whole chain
+and runs outside CI. `make chain-acquisition` holds the IF at 0 V through 1 kohm for 6 us from
+the operating point, then sends the 12-bit pattern four times at 2 mV, and counts the bits
+received right, with no extra DATA transition, from the first bit after which every bit is
+right. The row acquisition_pattern asks for the whole pattern (12 bits) after acquisition.
+
+| corner | first correct bit after the IF starts | bits received after it | met |
+|---|---|---|---|
+| tt | 233 us | 20 | yes |
+| ss_cold | 392 us | 1 | no |
+| ff_hot | 167 us | 28 | yes |
+
+These figures are from the CI run of 296c2bd, when the same deck ran in CI under the name
+chain_silence, on the extracted core. The row stands open in `signoff/pending`.

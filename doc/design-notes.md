@@ -315,6 +315,40 @@ oneshot_drift`, extracted).
 from a step with zero slope, and the threshold reaches 63 % of a step in 89 us at ss_cold
 against 78 us before. After 6 us of silence the first bit from which every bit is right came at
 392 us, so only one bit of the 48 was received after it, against the 12 that acquisition_pattern
-asks (tt 233 us and 20 bits, ff_hot 167 us and 28 bits; chain_silence, extracted core, the CI
-run named in the README). This is the first recorded attempt. The row stays unmet until the
+asks (tt 233 us and 20 bits, ff_hot 167 us and 28 bits; the 406 us silence bench, then named
+chain_silence and now chain_acquisition, extracted core, in the CI run of 296c2bd). This is the first recorded attempt. The row stays unmet until the
 threshold acquires faster after silence or the pattern is lengthened.
+
+**CI took 105 minutes.** `make test` on a clean clone of 296c2bd took 105 minutes on 8 cores
+against the 30 that CI aims at, and 465 CPU-minutes (run folder times). The three 406 us silence
+runs took 193 of them (63 to 100 minutes each) and the six chain runs 151 (25 minutes each).
+The silence bench is now split. chain_silence keeps the idle_current row from 10 us of silence
+and 16 us of unmodulated IF (3 minutes a corner), reading the idle current from 5 us because
+the chain leaves its operating point over the first 3 us and draws 2 % more meanwhile at
+ff_hot. The acquisition from silence needs the whole 406 us run, so it moved to
+`make chain-acquisition`, outside CI, with its row listed as open.
+
+The chain testbench now starts Newton's method on the averaging nodes from slopes read off the
+earlier runs, in place of two pieces spent measuring them, stops its pieces once both residues
+are under 0.1 mV, and uses KLU. It settles in 3 to 6 pieces (4 on average, against 6), and a
+chain run takes 19 to 21 minutes with eight runs sharing the machine, against 25. The figures
+moved by 0.02 mV at most, except avg_err_mv with the fade at ss_cold, which fell from 0.94 to
+0.48 mV because its last pieces now converge (`signoff sim` of chain_2mv and chain_6mv_faded at
+the three corners, extracted core).
+
+Looser tolerances were tried on chain_2mv at tt and rejected. reltol of 1e-3 or 3e-4, or trtol
+of 35 or 70 against 7, cut the run by 1.5 to 4 times but moved thr_err_mv from -1.25 mV to
+-8.6, +17.6, +7.5 and +4.5 mV. The stimulus's phase on 100 ns or 250 ns points in place of 25 ns
+gave -27.1 and +16.7 mV. With the phase in a behavioural source, which sets no breakpoints, the
+threshold's seed was still 12 mV off after four pieces. One millivolt of demod is 0.14 ns of a
+100 ns pulse, so a pulse-timing error of a few tenths of a nanosecond that differs between the
+unmodulated settling pieces and the modulated pattern shows as a threshold error. With the
+core's schematic a settling piece takes 21 s against 59 s with its extraction, each iteration
+costing 0.79 against 1.73 ms. The extraction adds 992 coupling capacitors among its 118 nets and
+52 transistors (dummies and split fingers).
+
+The `.ci/run` of bdd5fea on a clean clone then took 38 minutes (`time`, 274 CPU-minutes). The six
+chain runs took 130 CPU-minutes (21 to 24 minutes each with the machine full), limiter_duty's
+60 samples 65, and the other benches 77. All eight cores were busy from the second minute to the
+34th, so the run is bound by its CPU time, and 30 minutes needs about a fifth less of it. That
+stays open.
