@@ -60,13 +60,11 @@ chain: all
 	signoff sim signoff/pohdem.toml chain_2mv --corner tt
 	@cat build/signoff/pohdem.sim.chain_2mv/spec/chain_2mv/tt/post.log
 
-# Run both chain benches with two mismatch seeds at every corner, outside CI
+# Run both chain benches with two mismatch seeds at every corner, outside CI. The seeds come
+# from the mismatch rows of crossings/crossings.toml: a bench with no such row runs nominal.
 chain-mismatch: all
-	@for corner in tt ss_cold ff_hot; do \
-	    for bench in chain_2mv chain_6mv_faded; do \
-	        signoff sim signoff/pohdem.toml $$bench --corner $$corner --samples 2 || exit 1; \
-	    done; \
-	done
+	signoff sim crossings/crossings.toml chain_2mv chain_6mv_faded --corner tt,ss_cold,ff_hot \
+	    --samples 2 -j 4 --out build/signoff/chain_mismatch
 
 # Run the chain with ten equal bits at the fast corner, outside CI
 chain-long-run: all

@@ -187,3 +187,21 @@ failing case, its severity, what was done about it and the test or run that now 
        gate-bias resistors are split with 5 pF at their midpoints and 5 pF on vcm, which leaves
        3 to 7 mV of ripple.
      - LVS of the drawn core (signoff/oneshot_core.toml); limiter_loop at 500 mV
+   * - U1
+     - With the fade and mismatch seed 2 at ss_cold, the limiter's averaging nodes started the
+       pattern 1.06 mV from their settled difference, outside the ±1 mV of
+       chain_faded_avg_settled, whose CI run has no mismatch.
+     - minor
+     - None yet. The settling pieces' residue varies by about 0.3 mV from piece to piece at
+       ss_cold, so the sixth piece stopped at 0.36 mV. The pattern had no bit error and 28.7 mV
+       of overdrive.
+     - make chain-mismatch (6 mV faded at ss_cold and ff_hot, two seeds), listed open in
+       signoff/pending
+   * - U2
+     - The whole CI run takes 38 minutes on 8 cores against the 30 that CI aims at.
+     - minor
+     - The 406 us silence run left CI for make chain-acquisition, and the chain settles in
+       three to six pieces in place of six. The six chain runs on the extracted core still take
+       130 CPU-minutes and limiter_duty 65, and looser integration moved thr_err_mv by several
+       millivolts.
+     - `time` of .ci/run on a clean clone, listed open in signoff/pending

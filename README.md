@@ -149,11 +149,25 @@ threshold mean reaches 63 % of a step in 75.2, 89.0 and 61.0 us (slicer_hyst, ta
 ### Chain runs with mismatch
 
 The chain rows run without mismatch in CI. `make chain-mismatch` runs both chain benches with two
-fixed mismatch seeds at each corner, outside CI. It has not been run since the core was drawn
-and the threshold mean became three sections, so no figures are given here. The spread of the
-pulse width under mismatch, which moves demod, is held by the row oneshot_spread. Before the
-matched units of the core it came mostly from the reference current (MN1's offset on a small
-VX and the small PB mirror units), and less from the threshold generator.
+fixed mismatch seeds at each corner, outside CI. Its 6 mV faded bench at ss_cold and ff_hot,
+run on 2026-12-23 (`signoff sim crossings/crossings.toml chain_6mv_faded --corner ss_cold,ff_hot
+--samples 2`, extracted core), gave these figures for seeds 1 and 2.
+
+| figure | limit | ss_cold | ff_hot |
+|---|---|---|---|
+| bit errors | 0 | 0, 0 | 0, 0 |
+| latency | 0.7 to 2.7 us | 2.16, 2.22 us | 1.69, 1.70 us |
+| thr_err_mv | ±2 mV | -1.09, -0.70 mV | -1.09, -1.22 mV |
+| avg_err_mv | ±1 mV | -0.06, -1.06 mV (missed) | 0.25, 0.02 mV |
+| supply current | | 191.3, 204.2 uA | 250.1, 260.9 uA |
+
+The miss of avg_err_mv at ss_cold with seed 2 most likely comes from the settling pieces, whose
+residue varies by about 0.3 mV from one piece to the next at ss_cold, so that they stopped after
+the sixth at 0.36 mV. The bits are unaffected, with 28.7 mV of overdrive. The 2 mV bench and the tt corner
+were not run with mismatch. The spread of the pulse width under mismatch, which moves demod, is
+held by the row oneshot_spread. Before the matched units of the core it came mostly from the
+reference current (MN1's offset on a small VX and the small PB mirror units), and less from the
+threshold generator.
 
 ## Using the IP
 

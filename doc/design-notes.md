@@ -352,3 +352,10 @@ chain runs took 130 CPU-minutes (21 to 24 minutes each with the machine full), l
 60 samples 65, and the other benches 77. All eight cores were busy from the second minute to the
 34th, so the run is bound by its CPU time, and 30 minutes needs about a fifth less of it. That
 stays open.
+
+**`make chain-mismatch` ran without mismatch.** It passed `--samples 2` to the chain benches
+through signoff/pohdem.toml, where no row of those benches asks for samples, and signoff then
+simulated them nominal (MC_MM_SWITCH=0 in each deck), so the target ran the nominal chain twice
+over. No figure had been taken from it. The mismatch rows chain_2mv_mismatch and
+chain_faded_mismatch (stretch, two seeds) now sit in crossings/crossings.toml, and the target
+runs through that configuration.
