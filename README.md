@@ -136,8 +136,8 @@ ss_cold and ff_hot, so a receiver should send a preamble of at least that length
 the IF on. This run of the whole chain is too long for CI and runs with `make chain-acquisition`.
 Its project row acquisition_pattern, the whole 12-bit pattern received after acquisition in a
 48-bit run, is met at tt (20 bits) and ff_hot (28 bits) and missed at ss_cold (1 bit). These
-figures are from the CI run of 296c2bd, in which the same deck ran under the name chain_silence
-(Crossings, Acquisition after silence).
+figures are from the run of `make chain-acquisition` on 2026-12-23, extracted core (Crossings,
+Acquisition after silence).
 
 limiter_duty_settling counts the first IF period that it reads as unsettled whatever its duty,
 so its least value is the end of that period, 0.5 to 1.0 us. The figures above are at that

@@ -73,5 +73,8 @@ right. The row acquisition_pattern asks for the whole pattern (12 bits) after ac
 | ss_cold | 392 us | 1 | no |
 | ff_hot | 167 us | 28 | yes |
 
-These figures are from the CI run of 296c2bd, when the same deck ran in CI under the name
-chain_silence, on the extracted core. The row stands open in `signoff/pending`.
+These figures are from the run of `make chain-acquisition` on 2026-12-23 (`signoff sim
+crossings/crossings.toml chain_acquisition --corner tt,ss_cold,ff_hot`, extracted core), which
+took 94 to 97 minutes a corner with up to nine runs sharing the machine. The CI run of 296c2bd, in which
+the same deck ran under the name chain_silence, gave the same figures. The row stands open in
+`signoff/pending`.
