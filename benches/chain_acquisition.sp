@@ -26,7 +26,7 @@ xload DATA 0 0 VDDL VDDL data_b sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-save v(DATA) v(VDD) i(vdd)
+save v(DATA) v(VDD)
 
 * silence, then the pattern repeated four times from the opening of the gate
 let t_on = 6u
@@ -38,20 +38,6 @@ let t_end = t_on + bits*bit_time + latency + 0.5u
 * steps up to 10 ns between edges, as in the chain testbench
 tran 2n $&t_end 0 10n
 let vmid = v(vdd)[0]/2
-
-* supply current in silence and with the IF
-let idd_idle = 1
-let idd_if = 1
-meas tran idd_idle avg i(vdd) from=2u to=6u
-meas tran idd_if avg i(vdd) from=16u to=66u
-if idd_idle < 0 and idd_if < 0
-  let idd_idle_ua = -idd_idle*1e6
-  let idd_if_ua = -idd_if*1e6
-  let idle_ratio = idd_idle/idd_if
-  echo "idd_idle_ua = $&idd_idle_ua"
-  echo "idd_if_ua = $&idd_if_ua"
-  echo "idle_ratio = $&idle_ratio"
-end
 
 * DATA transitions, each at the time of its first sample on the new side
 let high = v(DATA) gt $&vmid

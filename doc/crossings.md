@@ -76,5 +76,7 @@ right. The row acquisition_pattern asks for the whole pattern (12 bits) after ac
 These figures are from the run of `make chain-acquisition` on 2026-12-23 (`signoff sim
 crossings/crossings.toml chain_acquisition --corner tt,ss_cold,ff_hot`, extracted core), which
 took 94 to 97 minutes a corner with up to nine runs sharing the machine. The CI run of 296c2bd, in which
-the same deck ran under the name chain_silence, gave the same figures. The row stands open in
+the same deck ran under the name chain_silence, gave the same figures. Both runs also printed
+the supply current, whose lines have since been dropped from this deck because chain_silence
+holds the idle_current row. The row stands open in
 `signoff/pending`.
