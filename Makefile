@@ -33,6 +33,16 @@ build/layout/oneshot_core.gds: layout/oneshot_core.tcl
 	    grep '^Error' build/layout/magic.log; echo "no layout in $@"; rm -f $@; exit 1; fi
 	@grep '^oneshot_core:' build/layout/magic.log
 
+# Extracted core for the benches: Magic's netlist less the dummies whose terminals are all
+# on one net. They carry no current and no charge, and a 4 us chain transient ran 23 % faster
+# without these 61 devices.
+all: build/pex/oneshot_core.spice
+
+build/pex/oneshot_core.spice: build/layout/oneshot_core.gds $(NETLISTS) blocks/oneshot_core.spice tools/dropshorted.tcl
+	signoff extract signoff/oneshot_core.toml oneshot_core -D pex= --out build/extract
+	@mkdir -p build/pex
+	tclsh tools/dropshorted.tcl build/extracted/oneshot_core.spice $@
+
 # Picture of the drawn core for the documents
 PYTHON_EXE ?= python3
 layout-picture: doc/oneshot_core_layout.png

@@ -69,22 +69,23 @@ set sk3 = "$&node"
 * over its last three IF periods, after the filter has forgotten the start: at ss_cold it
 * still moves demod by 7 mV at 4.5 us.
 * The averaging nodes' difference and common mode are solved for zero residue (outputs' mean
-* less nodes' mean) by Newton steps, starting from slopes of -3.3 and -1.15 and no cross terms
-* and updated by Broyden's rule. The first difference's slope is the secant from the start to
-* the root of earlier runs at the three corners and both amplitudes (-1.7 to -4.6), because the
-* slope at the start is steeper than the secant and overshoots. A plain fixed-point step
-* diverges, because the offset loop's gain is above 1 while the limiter switches.
+* less nodes' mean) by secant steps, each on its own. The difference starts from a slope of -3.3
+* and the common mode from -1.15, the secants from the start to the root of earlier runs at the
+* three corners and both amplitudes (-1.7 to -4.6 and -1.0 to -1.1). Each slope then takes the
+* secant of its last two pieces, on a step over 0.1 mV, because smaller steps read the residue's
+* variation between pieces. Slopes outside -8 to -1 and -2 to -0.5 are not taken. The cross
+* terms are left out, because Broyden's rule on them followed that variation and held the
+* difference back by one or two pieces at ss_cold. A plain fixed-point step diverges, because
+* the offset loop's gain is above 1 while the limiter switches.
 * The filter's nodes take the means of the last piece. The threshold's three nodes take the
 * mean of demod less the threshold's own shift up to the end of the lead, because demod is
 * disturbed while the pulse train starts from the operating point and the threshold's RC
 * keeps that disturbance. That step cuts the threshold's error about thirtyfold a piece.
-* The pieces stop from the third on, once both residues are under 0.1 mV and the threshold is
+* The pieces stop from the second on, once both residues are under 0.1 mV and the threshold is
 * within 1 mV, or after the sixth.
 set piece = 1
 set running = 1
 set j11 = -3.3
-set j12 = 0
-set j21 = 0
 set j22 = -1.15
 repeat 6
   if $running = 1
@@ -123,37 +124,30 @@ repeat 6
   let c_mv = 1000 * f_cm
   echo "settling piece $piece: averaging difference from $&u_mv mV, residue $&f_mv mV, common-mode residue $&c_mv mV"
 
-* Update the slopes by Broyden's rule on a step over 0.1 mV, because smaller steps read the
-* residue's variation between pieces and give wrong slopes
+* secant slopes from the last two pieces
   let j11 = $j11
-  let j12 = $j12
-  let j21 = $j21
   let j22 = $j22
   if $piece > 1
     let s1 = u_diff - $base_diff
     let s2 = u_cm - $base_cm
-    if abs(s1) + abs(s2) > 1e-4
-      let r1 = (f_diff - $base_f_diff) - (j11 * s1 + j12 * s2)
-      let r2 = (f_cm - $base_f_cm) - (j21 * s1 + j22 * s2)
-      let norm = s1 * s1 + s2 * s2
-      let j11 = j11 + r1 * s1 / norm
-      let j12 = j12 + r1 * s2 / norm
-      let j21 = j21 + r2 * s1 / norm
-      let j22 = j22 + r2 * s2 / norm
+    if abs(s1) > 1e-4
+      let slope = (f_diff - $base_f_diff) / s1
+      if slope > -8 and slope < -1
+        let j11 = slope
+      end
+    end
+    if abs(s2) > 1e-4
+      let slope = (f_cm - $base_f_cm) / s2
+      if slope > -2 and slope < -0.5
+        let j22 = slope
+      end
     end
   end
 
-* Newton step of both averaging guesses
-  let next_diff = u_diff
-  let next_cm = u_cm
-  let det = j11 * j22 - j12 * j21
-  if abs(det) > 1e-9
-    let next_diff = u_diff - (j22 * f_diff - j12 * f_cm) / det
-    let next_cm = u_cm - (j11 * f_cm - j21 * f_diff) / det
-  end
+* secant step of both averaging guesses
+  let next_diff = u_diff - f_diff / j11
+  let next_cm = u_cm - f_cm / j22
   set j11 = "$&j11"
-  set j12 = "$&j12"
-  set j21 = "$&j21"
   set j22 = "$&j22"
   set base_diff = "$&u_diff"
   set base_cm = "$&u_cm"
@@ -172,8 +166,8 @@ repeat 6
   set sk2 = "$&m_sk2"
   set sk3 = "$&m_sk3"
 
-* stop on small residues from the third piece
-  if $piece > 2
+* stop on small residues from the second piece
+  if $piece > 1
     if abs(f_diff) < 1e-4 and abs(f_cm) < 1e-4 and abs(thr_end - m_demod) < 1e-3
       set running = 0
     end

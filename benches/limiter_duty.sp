@@ -45,17 +45,22 @@ set avgn = "$&node"
 * Settle the averaging nodes with short pieces of IF. Each piece starts like the final run,
 * from the operating point with the nodes at a guess, and reads the outputs' mean less the
 * nodes' mean over its last ten IF periods. The guesses of the nodes' difference and common
-* mode are solved for zero residues by Newton steps on slopes taken from the first pieces and
-* updated by Broyden's rule. A plain fixed-point step diverges, because the offset loop's gain
-* is above 1 while the limiter switches, and the common mode moves the difference's residue.
-* The three pieces that take the slopes run on steps of at most 2 ns, which cost half the
-* time and shift the difference's residue by 0.3 to 0.6 mV against 0.5 ns steps. The slopes
-* hold, and the pieces that follow on 0.5 ns steps remove the shift. The first of those whose
-* residues are both under 0.1 mV, or the seventh piece, is the final run. A lower bound only
-* waits for a lucky piece, because the residue varies by about 0.1 mV between guesses a few
-* microvolts apart.
+* mode are solved for zero residues by Newton steps, starting from slopes of -3.7 and -1.03 and
+* no cross terms and updated by Broyden's rule. A plain fixed-point step diverges, because the
+* offset loop's gain is above 1 while the limiter switches. The slopes are the secants from
+* the start to the root of earlier runs at the three corners (-3.0 to -4.0 and -1.01 to -1.04).
+* The first piece runs on steps of at most 2 ns, which cost half the time and shift the
+* difference's residue by 0.3 to 0.6 mV against 0.5 ns steps. The pieces that follow run on
+* 0.5 ns steps, and only their steps update the slopes. The first of those whose residues are
+* both under 0.1 mV, or the seventh piece, is the final run. A lower bound only waits for a
+* lucky piece, because the residue varies by about 0.1 mV between guesses a few microvolts
+* apart.
 set piece = 1
 set running = 1
+set j11 = -3.7
+set j12 = 0
+set j21 = 0
+set j22 = -1.03
 repeat 7
   if $running = 1
   destroy all
@@ -63,7 +68,7 @@ repeat 7
   alterparam avgn0 = $avgn
   reset
   save out trig xlim.outn xlim.avgp xlim.avgn vsensel#branch vsensed#branch
-  if $piece < 4
+  if $piece = 1
     tran 0.5n 7.1u 0 2n
   else
     tran 0.5n 7.1u 0 0.5n
@@ -73,7 +78,6 @@ repeat 7
   meas tran m_avgp avg v(xlim.avgp) from=2u to=7u
   meas tran m_avgn avg v(xlim.avgn) from=2u to=7u
 
-* residues of the difference and the common mode at this piece's guesses
   let u_diff = $avgp - $avgn
   let u_cm = ($avgp + $avgn) / 2
   let f_diff = (m_out - m_outn) - (m_avgp - m_avgn)
@@ -83,8 +87,7 @@ repeat 7
   let c_mv = 1000 * f_cm
   echo "settling piece $piece: averaging difference from $&u_mv mV, residue $&f_mv mV, common-mode residue $&c_mv mV"
 
-* stop at a small residue on fine steps, or after the last piece
-  if $piece > 3
+  if $piece > 1
     if abs(f_diff) < 1e-4 and abs(f_cm) < 1e-4
       set running = 0
     end
@@ -94,84 +97,42 @@ repeat 7
   end
   end
 
-* Take two pieces for the slopes, each stepping towards the root by a guessed slope (a loop
-* gain of 3 and none for the common mode) so that the slopes hold near it, then Newton steps
-* with Broyden updates of the slopes.
   if $running = 1
-  let next_diff = u_diff
-  let next_cm = u_cm
-  if $piece = 1
-    set base_diff = "$&u_diff"
-    set base_cm = "$&u_cm"
-    set base_f_diff = "$&f_diff"
-    set base_f_cm = "$&f_cm"
-    let delta = f_diff / 4
-    if abs(delta) < 2m
-      let delta = 2m
-      if f_diff < 0
-        let delta = -2m
-      end
-    end
-    let next_diff = u_diff + delta
-  end
-  if $piece = 2
-    let j11 = (f_diff - $base_f_diff) / (u_diff - $base_diff)
-    let j21 = (f_cm - $base_f_cm) / (u_diff - $base_diff)
-    set j11 = "$&j11"
-    set j21 = "$&j21"
-    let delta = $base_f_cm
-    if abs(delta) < 10m
-      let delta = 10m
-      if $base_f_cm < 0
-        let delta = -10m
-      end
-    end
-    let next_diff = $base_diff
-    let next_cm = $base_cm + delta
-  end
+* update the slopes on a step over 0.1 mV between two fine pieces
+  let j11 = $j11
+  let j12 = $j12
+  let j21 = $j21
+  let j22 = $j22
   if $piece > 2
-    let j11 = $j11
-    let j21 = $j21
-    if $piece = 3
-      let j12 = (f_diff - $base_f_diff) / (u_cm - $base_cm)
-      let j22 = (f_cm - $base_f_cm) / (u_cm - $base_cm)
-      let u_diff = $base_diff
-      let u_cm = $base_cm
-      let f_diff = $base_f_diff
-      let f_cm = $base_f_cm
-    else
-      let j12 = $j12
-      let j22 = $j22
-    end
-
-* Keep the slopes across the change of step, because the 2 ns residues carry the shift. Update
-* them only on a step of the difference over 0.1 mV, because smaller steps read the residue's
-* variation and gave wrong slopes.
     let s1 = u_diff - $base_diff
     let s2 = u_cm - $base_cm
-    if $piece > 4 and abs(s1) > 1e-4
+    if abs(s1) + abs(s2) > 1e-4
       let r1 = (f_diff - $base_f_diff) - (j11 * s1 + j12 * s2)
       let r2 = (f_cm - $base_f_cm) - (j21 * s1 + j22 * s2)
-      let norm = s1 * s1 + s2 * s2 + 1e-18
+      let norm = s1 * s1 + s2 * s2
       let j11 = j11 + r1 * s1 / norm
       let j12 = j12 + r1 * s2 / norm
       let j21 = j21 + r2 * s1 / norm
       let j22 = j22 + r2 * s2 / norm
     end
-    let det = j11 * j22 - j12 * j21
-    if abs(det) > 1e-9
-      let next_diff = u_diff - (j22 * f_diff - j12 * f_cm) / det
-      let next_cm = u_cm - (j11 * f_cm - j21 * f_diff) / det
-    end
-    set j11 = "$&j11"
-    set j12 = "$&j12"
-    set j21 = "$&j21"
-    set j22 = "$&j22"
-    set base_diff = "$&u_diff"
-    set base_cm = "$&u_cm"
-    set base_f_diff = "$&f_diff"
-    set base_f_cm = "$&f_cm"
   end
+
+* Newton step of both guesses
+  let next_diff = u_diff
+  let next_cm = u_cm
+  let det = j11 * j22 - j12 * j21
+  if abs(det) > 1e-9
+    let next_diff = u_diff - (j22 * f_diff - j12 * f_cm) / det
+    let next_cm = u_cm - (j11 * f_cm - j21 * f_diff) / det
+  end
+  set j11 = "$&j11"
+  set j12 = "$&j12"
+  set j21 = "$&j21"
+  set j22 = "$&j22"
+  set base_diff = "$&u_diff"
+  set base_cm = "$&u_cm"
+  set base_f_diff = "$&f_diff"
+  set base_f_cm = "$&f_cm"
   let node = next_cm + next_diff / 2
   set avgp = "$&node"
   let node = next_cm - next_diff / 2
