@@ -198,10 +198,12 @@ failing case, its severity, what was done about it and the test or run that now 
      - make chain-mismatch (6 mV faded at ss_cold and ff_hot, two seeds), listed open in
        signoff/pending
    * - U2
-     - The whole CI run takes 38 minutes on 8 cores against the 30 that CI aims at.
+     - The whole CI run took 38 minutes on 8 cores against the 30 that CI aims at.
      - minor
-     - The 406 us silence run left CI for make chain-acquisition, and the chain settles in
-       three to six pieces in place of six. The six chain runs on the extracted core still take
-       130 CPU-minutes and limiter_duty 65, and looser integration moved thr_err_mv by several
-       millivolts.
-     - `time` of .ci/run on a clean clone, listed open in signoff/pending
+     - The 406 us silence run left CI for make chain-acquisition. The benches simulate the
+       extracted core without its 61 shorted dummies, which carry no current or charge and cost a
+       quarter of each iteration. The chain settles its averaging nodes by a secant on each of
+       their difference and common mode, and limiter_duty starts from recorded slopes. The run
+       took 15 minutes 21 seconds on a clean clone of 8856ca6, where the commit before these
+       changes took 18 minutes 43 seconds on the same machine that day.
+     - `time` of .ci/run on a clean clone (README, Open items)

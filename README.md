@@ -17,8 +17,8 @@ trim pins set the charging current in eight steps.
 Every block is transistor level on the kit's devices. Leaf cells are xschem schematics in
 `cells/`, the blocks above them are SPICE subcircuits in `blocks/`, and the top cell is `pohdem`
 in `blocks/pohdem.spice`. The one-shot core is drawn in Magic by `layout/oneshot_core.tcl`, and
-every testbench that instantiates the core simulates its extracted netlist. The other blocks are
-not drawn yet and are simulated from their schematics.
+every testbench that instantiates the core simulates its extracted netlist (see Layout). The other
+blocks are not drawn yet and are simulated from their schematics.
 
 ## Block diagram
 
@@ -40,7 +40,7 @@ IF_IN ──►[LIM]── lim_out ──►[DBL]── trig ──►[ONE-SHOT 
 
 The block currents are from the run named under Results, at tt: limiter_duty over its 20
 seeds (LIM and DBL), lpf_range (LPF) and slicer_hyst (SLC), all on schematics. No bench measures
-the core alone, so its figure is oneshot_drift's 135.3 uA for the extracted core with the
+the core alone, so its figure is oneshot_drift's 135.2 uA for the extracted core with the
 doubler, filter and slicer that it drives, less those three. The trigger widths are from
 limiter_duty at each corner.
 
@@ -65,6 +65,14 @@ follows the circuit:
 `make layout` writes build/layout/oneshot_core.gds, and `make layout-picture` draws the picture
 above from it with KLayout. DRC is clean in KLayout and Magic, and LVS matches in netgen.
 
+The benches simulate build/pex/oneshot_core.spice, which `make` writes from Magic's extraction
+(`signoff extract`, wiring capacitance included) by leaving out the 61 dummies whose terminals all
+lie on one net (`tools/dropshorted.tcl`). Such a device carries no current and no charge, and
+without them a 4 us transient of the whole chain ran 23 % faster. `signoff run` matches this
+netlist against the schematic and checks that it holds Magic's capacitance. The mismatch seeds
+draw a different sample for each device than they did with the dummies in the netlist, so the
+figures under mismatch differ from those of earlier runs by a new draw.
+
 ## Ports
 
 | pin | direction | function |
@@ -77,7 +85,7 @@ above from it with KLayout. DRC is clean in KLayout and Magic, and LVS matches i
 
 ## Results
 
-Every figure below is from the `.ci/run` of 2026-12-23 on a clean clone of commit bdd5fea
+Every figure below is from the `.ci/run` of 2026-12-23 on a clean clone of commit 8856ca6
 (`signoff run signoff/pohdem.toml` and `signoff run signoff/oneshot_core.toml`), simulated in
 ngspice 45 on the kit's models. The column "netlist" says which core each bench simulates:
 "extracted" is the one-shot core extracted from its layout by Magic with its wiring
@@ -92,31 +100,33 @@ temperatures or mismatch seeds at that corner. The corners are tt (1.8 V, 27 C),
 | chain_faded_6mv, bit errors at 6 mV faded | 0 | 0 | 0 | 0 | chain_6mv_faded | extracted |
 | chain_2mv_all (stretch), bit errors at 2 mV | 0 | 0 | 0 | 0 | chain_2mv | extracted |
 | supply_current | at most 650 uA | 224.5 uA | (198.5 uA) | (257.8 uA) | chain_2mv | extracted |
-| oneshot_drift, untrimmed | ±10 % | -2.08 to +1.11 % | -2.78 to +1.39 % | -1.84 to +0.86 % | oneshot_drift | extracted |
-| oneshot_drift_extracted, untrimmed | ±10 % | -2.08 to +1.11 % | -2.78 to +1.39 % | -1.84 to +0.86 % | oneshot_drift | extracted |
+| oneshot_drift, untrimmed | ±10 % | -2.11 to +1.08 % | -2.77 to +1.37 % | -1.85 to +0.87 % | oneshot_drift | extracted |
+| oneshot_drift_extracted, untrimmed | ±10 % | -2.09 to +1.09 % | -2.78 to +1.39 % | -1.84 to +0.87 % | oneshot_drift | extracted |
 | pulse width at 1.8 V, 27 C | | 100.0 ns | 112.2 ns | 89.0 ns | oneshot_drift | extracted |
-| limiter_duty, 20 seeds | 45 to 55 % | 48.46 to 50.69 % | 47.84 to 50.52 % | 48.89 to 50.81 % | limiter_duty | schematic |
+| limiter_duty, 20 seeds | 45 to 55 % | 48.45 to 50.71 % | 47.82 to 50.53 % | 48.87 to 50.82 % | limiter_duty | schematic |
 | lpf_pm | at least 50 deg | 66.5 deg | 70.6 deg | 64.0 deg | lpf_pm | schematic |
 | vth_pm | at least 50 deg | 85.7 deg | 90.4 deg | 81.8 deg | vth_pm | schematic |
 | limiter_loop_pm | at least 50 deg | 75.6 deg | 68.1 deg | 80.7 deg | limiter_loop_pm | schematic |
-| ref_startup, -40 and 85 C | at most 20 us | | 8.26 us | 11.84 us | startup | extracted |
+| ref_startup, -40 and 85 C | at most 20 us | | 8.26 us | 12.16 us | startup | extracted |
 | vth_startup, -40 and 85 C | at most 20 us | | 2.42 us | 1.40 us | startup | extracted |
 | model_gain | ±10 % | not built | not built | not built | model | |
 
-oneshot_drift_extracted is the row of the drawn core's own configuration, on the same bench.
+oneshot_drift_extracted is the row of the drawn core's own configuration, on the same bench. The
+two differ by up to 0.03 percentage points, because the two configurations give ngspice the
+same netlists in a different order.
 The project holds these rows of its own as well.
 
 | row | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| chain_2mv_threshold | ±2 mV | -1.27 mV | -0.72 mV | -1.40 mV | chain_2mv | extracted |
-| chain_faded_threshold | ±2 mV | -1.25 mV | -0.55 mV | -0.95 mV | chain_6mv_faded | extracted |
-| chain_2mv_avg_settled | ±1 mV | 0.50 mV | 0.46 mV | 0.53 mV | chain_2mv | extracted |
-| chain_faded_avg_settled | ±1 mV | 0.51 mV | 0.48 mV | 0.51 mV | chain_6mv_faded | extracted |
-| chain_2mv_latency | 0.7 to 2.7 us | 2.09 us | 2.17 us | 1.74 us | chain_2mv | extracted |
+| chain_2mv_threshold | ±2 mV | -1.25 mV | -0.63 mV | -1.40 mV | chain_2mv | extracted |
+| chain_faded_threshold | ±2 mV | -1.27 mV | -0.54 mV | -0.96 mV | chain_6mv_faded | extracted |
+| chain_2mv_avg_settled | ±1 mV | 0.50 mV | 0.56 mV | 0.53 mV | chain_2mv | extracted |
+| chain_faded_avg_settled | ±1 mV | 0.51 mV | 0.48 mV | 0.50 mV | chain_6mv_faded | extracted |
+| chain_2mv_latency | 0.7 to 2.7 us | 2.08 us | 2.17 us | 1.74 us | chain_2mv | extracted |
 | chain_faded_latency | 0.7 to 2.7 us | 2.08 us | 2.18 us | 1.76 us | chain_6mv_faded | extracted |
 | idle_current, no IF against IF | at most 1.05 | 1.017 | 1.005 | 1.031 | chain_silence | extracted |
-| oneshot_spread, untrimmed, 20 seeds | 73 to 137 ns | 97.1 to 104.0 ns | 108.1 to 118.0 ns | 85.2 to 90.3 ns | oneshot_spread | extracted |
-| limiter_settled, 20 seeds | at most 1 mV | 0.05 to 0.27 mV | 0.07 to 0.25 mV | 0.05 to 0.35 mV | limiter_duty | schematic |
+| oneshot_spread, untrimmed, 20 seeds | 73 to 137 ns | 97.9 to 102.9 ns | 109.2 to 116.8 ns | 85.8 to 89.2 ns | oneshot_spread | extracted |
+| limiter_settled, 20 seeds | at most 1 mV | 0.10 to 0.31 mV | 0.02 to 0.27 mV | 0.08 to 0.26 mV | limiter_duty | schematic |
 | limiter_duty_settling, 2, 6, 100 and 500 mV | at most 5 us | 1.02 us | 0.53 us | 1.02 us | limiter_loop | schematic |
 | limiter_cm_pm | at least 50 deg | 96.4 deg | 97.0 deg | 97.0 deg | limiter_cm_pm | schematic |
 | ref_loop_margin, least return difference | at least -14 dB | -11.94 dB | -12.38 dB | -11.72 dB | ref_loop | schematic |
@@ -126,8 +136,8 @@ The project holds these rows of its own as well.
 | slicer_input_range, hysteresis at 0.58 V | 10 to 24 mV | 15.3 mV | 13.8 mV | 12.4 mV | slicer_hyst | schematic |
 | slicer_offset, 20 seeds | ±5 mV | -0.99 to 0.98 mV | -1.08 to 1.03 mV | -1.00 to 0.97 mV | slicer_offset | schematic |
 | slicer_hysteresis_mismatch, 20 seeds | 10 to 24 mV | 13.5 to 16.7 mV | 11.9 to 15.6 mV | 11.1 to 13.2 mV | slicer_offset | schematic |
-| ref_startup_mismatch, 10 seeds | at most 20 us | | 8.57 us | 12.78 us | startup | extracted |
-| vth_startup_mismatch, 10 seeds | at most 20 us | | 2.47 us | 1.44 us | startup | extracted |
+| ref_startup_mismatch, 10 seeds | at most 20 us | | 8.35 us | 12.74 us | startup | extracted |
+| vth_startup_mismatch, 10 seeds | at most 20 us | | 2.51 us | 1.43 us | startup | extracted |
 
 After silence the IP needs several time constants of the threshold mean before it decides
 right, because the threshold must travel from the idle level of demod to its level with IF. From
@@ -144,14 +154,15 @@ so its least value is the end of that period, 0.5 to 1.0 us. The figures above a
 floor, which means every later period lies within 48 to 52 %.
 
 The filter corner is 400.5, 335.3 and 492.8 kHz at tt, ss_cold and ff_hot (lpf_range). The
-threshold mean reaches 63 % of a step in 75.2, 89.0 and 61.0 us (slicer_hyst, tau_us).
+threshold mean reaches 63 % of a step in 75.2, 88.9 and 61.0 us (slicer_hyst, tau_us).
 
 ### Chain runs with mismatch
 
 The chain rows run without mismatch in CI. `make chain-mismatch` runs both chain benches with two
 fixed mismatch seeds at each corner, outside CI. Its 6 mV faded bench at ss_cold and ff_hot,
 run on 2026-12-23 (`signoff sim crossings/crossings.toml chain_6mv_faded --corner ss_cold,ff_hot
---samples 2`, extracted core), gave these figures for seeds 1 and 2.
+--samples 2`, extracted core with its shorted dummies still in the netlist, and so another draw
+of mismatch than CI's netlist gives), gave these figures for seeds 1 and 2.
 
 | figure | limit | ss_cold | ff_hot |
 |---|---|---|---|
@@ -198,11 +209,15 @@ prints the median latency of the DATA edges against the pattern's.
 
 The real-number model, its planted fault, the trim search and the datasheet are not built yet.
 acquisition_pattern is missed at ss_cold, where only the last bit of the 48 is received after
-acquisition. They stand in `signoff/pending` with their reasons, which CI prints. `make test` took
-38 minutes on a clean clone on an 8-core machine, against the 30 that CI aims at, and used 274
-CPU-minutes. The six chain runs on the extracted core take 21 to 24 minutes each and 130
-CPU-minutes together, and limiter_duty's 60 mismatch samples take 65, so eight cores cannot finish
-in 30 minutes at the integration accuracy that the threshold rows need (Design notes, Benches).
+acquisition, and chain_faded_avg_settled was missed once under mismatch outside CI (Chain runs
+with mismatch). They stand in `signoff/pending` with their reasons, which CI prints.
+
+`make test` took 15 minutes 21 seconds on a clean clone of 8856ca6 on an 8-core machine (`time`,
+107 CPU-minutes), within the 30 that CI aims at. The six chain runs took 7 to 7.5 minutes each
+and limiter_duty's 60 mismatch samples 31 CPU-minutes. The speed of such a machine varies from
+day to day. On the same machine that day, the commit before the last changes to the benches
+(76450d9) took 18 minutes 43 seconds, where bdd5fea, which runs the same benches, had taken
+38 minutes on an earlier day.
 
 ## Background
 

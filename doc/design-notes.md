@@ -350,8 +350,42 @@ costing 0.79 against 1.73 ms. The extraction adds 992 coupling capacitors among 
 The `.ci/run` of bdd5fea on a clean clone then took 38 minutes (`time`, 274 CPU-minutes). The six
 chain runs took 130 CPU-minutes (21 to 24 minutes each with the machine full), limiter_duty's
 60 samples 65, and the other benches 77. All eight cores were busy from the second minute to the
-34th, so the run is bound by its CPU time, and 30 minutes needs about a fifth less of it. That
-stays open.
+34th, so the run is bound by its CPU time, and 30 minutes needs about a fifth less of it.
+
+**The extracted core's dummies cost a quarter of every run.** Magic's netlist of the core holds
+61 dummies (MOS, pnp and resistor units) whose terminals all lie on one net. They carry no current
+and no charge, but ngspice evaluates their models at every iteration. A 4 us transient of the
+whole chain at tt took 17.0 s with them and 13.0 s without, on the same 5016 time points, while
+moving every coupling capacitor to ground saved nothing. `make` now writes
+build/pex/oneshot_core.spice from Magic's extraction less those devices (tools/dropshorted.tcl),
+and both configurations sign off on it as the project's extraction, which signoff matches
+against the schematic. chain_2mv at ss_cold gave the same figures to 0.01 mV. Under mismatch the
+seeds now draw other values, because the dummies no longer take draws, so oneshot_spread and the
+start-up rows under mismatch moved within their old spread.
+
+The extraction still takes 43 % more time points than the schematic core (5016 against 3499 in
+the same 4 us). Nearly all of them come from eight capacitors of 5 fF or more on the ramp and on
+the comparator's and latch's switching nodes, most of them to the rails. Leaving out the 12.8 fF
+between the ramp and PB alone changed nothing.
+
+**The slopes' cross terms held the chain's settling back.** At ss_cold with 2 mV, Broyden's
+update after the second piece gave the difference a step that landed at a residue of -1.6 mV,
+and three more pieces followed. The chain testbench now takes each slope from the secant of its
+own last two pieces, starting from the recorded -3.3 and -1.15, and may stop from the second
+piece. The common mode's first step from the recorded slope lands within 1.4 mV, so it no longer
+disturbs the difference's secant as it did when both slopes were measured from the operating
+point (above). The pieces fell from 3, 6 and 5 to 3, 3 and 4 at 2 mV (tt, ss_cold, ff_hot) and
+stay 3, 3 and 4 with the fade, and thr_err_mv at ss_cold moved from -0.72 to -0.63 mV and
+avg_err_mv from 0.46 to 0.56 mV. limiter_duty likewise starts from recorded slopes (-3.7 and
+-1.03, the secants of earlier runs at the three corners) in place of three pieces spent
+measuring them, with one piece on 2 ns steps and the rest on 0.5 ns. Its six trial samples took
+18 pieces against 25, a piece on 2 ns steps counted as half.
+
+The `.ci/run` of 8856ca6 on a clean clone then took 15 minutes 21 seconds (`time`, 107
+CPU-minutes): 7 to 7.5 minutes for each chain run, 31 CPU-minutes for limiter_duty's 60 samples.
+On the same machine that day a clean clone of 76450d9, the commit before, took 18 minutes 43
+seconds and 134 CPU-minutes, so these changes saved a fifth and the rest of the difference from
+the 38 minutes above is the machine's speed.
 
 **`make chain-mismatch` ran without mismatch.** It passed `--samples 2` to the chain benches
 through signoff/pohdem.toml, where no row of those benches asks for samples, and signoff then
