@@ -78,6 +78,7 @@ repeat 7
   meas tran m_avgp avg v(xlim.avgp) from=2u to=7u
   meas tran m_avgn avg v(xlim.avgn) from=2u to=7u
 
+* residues of the difference and the common mode at this piece's guesses
   let u_diff = $avgp - $avgn
   let u_cm = ($avgp + $avgn) / 2
   let f_diff = (m_out - m_outn) - (m_avgp - m_avgn)
@@ -87,6 +88,7 @@ repeat 7
   let c_mv = 1000 * f_cm
   echo "settling piece $piece: averaging difference from $&u_mv mV, residue $&f_mv mV, common-mode residue $&c_mv mV"
 
+* stop at a small residue on fine steps, or after the last piece
   if $piece > 1
     if abs(f_diff) < 1e-4 and abs(f_cm) < 1e-4
       set running = 0
