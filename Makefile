@@ -38,7 +38,7 @@ build/layout/oneshot_core.gds: layout/oneshot_core.tcl
 # without these 61 devices.
 all: build/pex/oneshot_core.spice
 
-build/pex/oneshot_core.spice: build/layout/oneshot_core.gds $(NETLISTS) blocks/oneshot_core.spice tools/dropshorted.tcl
+build/pex/oneshot_core.spice: build/layout/oneshot_core.gds $(NETLISTS) blocks/oneshot_core.spice tools/dropshorted.tcl tools/netlist.tcl
 	signoff extract signoff/oneshot_core.toml oneshot_core -D pex= --out build/extract
 	@mkdir -p build/pex
 	tclsh tools/dropshorted.tcl build/extracted/oneshot_core.spice $@
@@ -128,5 +128,5 @@ clean:
 # Reference loop: PB split between its drains and its gates for benches/ref_loop.sp
 all: build/cells/oa_ref_split.spice
 
-build/cells/oa_ref_split.spice: build/cells/oa_ref.spice tools/gatesplit.tcl
+build/cells/oa_ref_split.spice: build/cells/oa_ref.spice tools/gatesplit.tcl tools/netlist.tcl
 	tclsh tools/gatesplit.tcl -netlist $< -subckt oa_ref -net PB -port PB_GATE -name oa_ref_split -diodes keep -out $@

@@ -23,18 +23,18 @@ proc names {cards} {
 
 proc garbled {text} {
     set path [makeFile $text garbled.spice]
-    set code [catch {dropshorted::reduce [dropshorted::cards $path]} message]
+    set code [catch {dropshorted::reduce [netlist::cards $path]} message]
     return [list $code $message]
 }
 
 # Known answer
 test known-devices {the shorted dummies, pnp, resistor, pfet and capacitor go and nothing else} -body {
-    lassign [dropshorted::reduce [dropshorted::cards $core]] kept devices dropped
+    lassign [dropshorted::reduce [netlist::cards $core]] kept devices dropped
     list [names $kept] $devices $dropped
 } -result {{X1 X2 X4 X6 C0 C2} 11 5}
 
 test known-text {kept cards are unchanged and keep their order} -body {
-    lassign [dropshorted::reduce [dropshorted::cards $core]] kept
+    lassign [dropshorted::reduce [netlist::cards $core]] kept
     join [lrange $kept 0 4] \n
 } -result {* test core, extracted
 .subckt core VDD VSS IN OUT

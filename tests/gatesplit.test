@@ -12,7 +12,7 @@ set tool [file join $root tools gatesplit.tcl]
 
 proc split_mirror {{net PB} {diodes move}} {
     global mirror
-    gatesplit::derive [gatesplit::cards $mirror] mirror $net PB_GATE mirror_split $diodes
+    gatesplit::derive [netlist::cards $mirror] mirror $net PB_GATE mirror_split $diodes
 }
 
 proc card {text name} {
@@ -71,16 +71,16 @@ test other-subckt {the other subcircuit's card on PB is neither copied nor chang
 test no-params {the port is appended to a header without parameters} -setup {
     set path [makeFile ".subckt cell A B\nXM1 A B 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1\n.ends\n" plain.spice]
 } -body {
-    lindex [split [lindex [gatesplit::derive [gatesplit::cards $path] cell B B_GATE cell_split] 0] \n] 1
+    lindex [split [lindex [gatesplit::derive [netlist::cards $path] cell B B_GATE cell_split] 0] \n] 1
 } -result {.subckt cell_split A B B_GATE}
 
 # Inputs that must fail
 test missing-file {a missing netlist fails} -body {
-    gatesplit::cards /nonexistent/cell.spice
+    netlist::cards /nonexistent/cell.spice
 } -returnCodes error -match glob -result {*cannot be read}
 
 test missing-subckt {a subcircuit that is not in the netlist fails} -body {
-    gatesplit::derive [gatesplit::cards $mirror] nosuch PB PB_GATE nosuch_split
+    gatesplit::derive [netlist::cards $mirror] nosuch PB PB_GATE nosuch_split
 } -returnCodes error -result {no subcircuit nosuch in the netlist}
 
 test missing-net {a net that is not in the subcircuit fails} -body {
@@ -92,19 +92,19 @@ test net-without-gate {a net with no MOS gate on it fails} -body {
 } -returnCodes error -result {subcircuit mirror has no MOS gate on net N1}
 
 test port-clash {a new port that is already a net fails} -body {
-    gatesplit::derive [gatesplit::cards $mirror] mirror PB OUT mirror_split
+    gatesplit::derive [netlist::cards $mirror] mirror PB OUT mirror_split
 } -returnCodes error -result {port OUT is already a net of subcircuit mirror}
 
 test no-ends {a subcircuit without .ends fails} -setup {
     set path [makeFile ".subckt cell A B\nXM1 A B 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1\n" open.spice]
 } -body {
-    gatesplit::derive [gatesplit::cards $path] cell B B_GATE cell_split
+    gatesplit::derive [netlist::cards $path] cell B B_GATE cell_split
 } -returnCodes error -result {subcircuit cell has no .ends}
 
 test leading-continuation {a netlist that starts with a continuation line fails} -setup {
     set path [makeFile "+ W=1\n.subckt cell A B\n.ends\n" lead.spice]
 } -body {
-    gatesplit::cards $path
+    netlist::cards $path
 } -returnCodes error -match glob -result {*starts with a continuation line}
 
 test bad-diodes {a diode choice other than move or keep fails} -body {

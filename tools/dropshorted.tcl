@@ -2,37 +2,9 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
 namespace eval dropshorted {}
-
-proc dropshorted::is_comment {card} {
-    return [expr {[string index [string trimleft $card] 0] eq "*"}]
-}
-
-# Read a netlist as cards, each continuation line joined to the card it continues
-proc dropshorted::cards {path} {
-    if {![file readable $path]} {
-        error "netlist $path cannot be read"
-    }
-    set channel [open $path r]
-    set cards {}
-    set last -1
-    while {[gets $channel line] >= 0} {
-        if {[string index $line 0] eq "+"} {
-            if {$last < 0} {
-                close $channel
-                error "netlist $path starts with a continuation line"
-            }
-            lset cards $last "[lindex $cards $last] [string trimleft [string range $line 1 end]]"
-            continue
-        }
-        lappend cards $line
-        if {[string trim $line] ne "" && ![is_comment $line]} {
-            set last [expr {[llength $cards] - 1}]
-        }
-    }
-    close $channel
-    return $cards
-}
 
 # Return the nets of a device card, or an error for a card that is not understood
 proc dropshorted::nets {card} {
@@ -93,7 +65,7 @@ proc dropshorted::reduce {cards} {
             lappend kept $card
             continue
         }
-        if {!$inside || [llength $fields] == 0 || [is_comment $card] || [string index $keyword 0] eq "."} {
+        if {!$inside || [llength $fields] == 0 || [netlist::is_comment $card] || [string index $keyword 0] eq "."} {
             lappend kept $card
             continue
         }
@@ -118,7 +90,7 @@ proc dropshorted::reduce {cards} {
 
 # Write the reduced netlist under a title that names its source
 proc dropshorted::write {source target} {
-    lassign [reduce [cards $source]] kept devices dropped
+    lassign [reduce [netlist::cards $source]] kept devices dropped
     set channel [open $target w]
     puts $channel "* [file tail $source] without its shorted devices, written by tools/dropshorted.tcl"
     puts $channel "* $dropped of $devices devices dropped, each with every terminal on one net"

@@ -2,38 +2,10 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
 namespace eval gatesplit {
     variable mos_models {sky130_fd_pr__*fet_*}
-}
-
-proc gatesplit::is_comment {card} {
-    return [expr {[string index [string trimleft $card] 0] eq "*"}]
-}
-
-# Read a netlist as cards, each continuation line joined to the card it continues
-proc gatesplit::cards {path} {
-    if {![file readable $path]} {
-        error "netlist $path cannot be read"
-    }
-    set channel [open $path r]
-    set cards {}
-    set last -1
-    while {[gets $channel line] >= 0} {
-        if {[string index $line 0] eq "+"} {
-            if {$last < 0} {
-                close $channel
-                error "netlist $path starts with a continuation line"
-            }
-            lset cards $last "[lindex $cards $last] [string trimleft [string range $line 1 end]]"
-            continue
-        }
-        lappend cards $line
-        if {[string trim $line] ne "" && ![is_comment $line]} {
-            set last [expr {[llength $cards] - 1}]
-        }
-    }
-    close $channel
-    return $cards
 }
 
 # Return the .subckt card and the cards up to its .ends
@@ -82,7 +54,7 @@ proc gatesplit::is_mos {fields} {
 
 proc gatesplit::uses {cards net} {
     foreach card $cards {
-        if {![is_comment $card] && [lsearch -exact -nocase [regexp -all -inline {\S+} $card] $net] >= 0} {
+        if {![netlist::is_comment $card] && [lsearch -exact -nocase [regexp -all -inline {\S+} $card] $net] >= 0} {
             return 1
         }
     }
@@ -108,7 +80,7 @@ proc gatesplit::derive {cards subckt net port name {diodes move}} {
     set lines {}
     foreach card $body {
         set fields [regexp -all -inline {\S+} $card]
-        if {[is_comment $card]} {
+        if {[netlist::is_comment $card]} {
             lappend lines $card
             continue
         }
@@ -173,7 +145,7 @@ proc gatesplit::main {arguments} {
         if {[string equal -nocase $name $subckt]} {
             error "the copy must have a name of its own, not $subckt"
         }
-        lassign [derive [cards $netlist] $subckt $net $port $name $diodes] text moved kept
+        lassign [derive [netlist::cards $netlist] $subckt $net $port $name $diodes] text moved kept
 
         # Write through a temporary file so that a failed run leaves no output
         file mkdir [file dirname $out]
