@@ -11,9 +11,25 @@ STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/sti
     build/stim/chain_long_run.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout layout-picture chain chain-mismatch chain-long-run chain-acquisition crossings tools-test signoff test clean
+.PHONY: all deps deps-plot model layout layout-picture chain chain-mismatch chain-long-run chain-acquisition crossings sensitivity datasheet tools-test signoff test clean
 
-all: $(NETLISTS) $(STIMULI) layout
+all: deps $(NETLISTS) $(STIMULI) layout model
+
+# Install the Debian packages that are missing. apt-get needs root, as on the CI machine.
+define install_packages
+@missing=""; \
+for package in $(1); do dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
+if [ -n "$$missing" ]; then \
+    echo "installing:$$missing"; \
+    apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; \
+fi
+endef
+
+deps:
+	$(call install_packages,tcl tcllib)
+
+deps-plot: deps
+	$(call install_packages,gnuplot-nox)
 
 # Netlist one leaf cell
 build/cells/%.spice: cells/%.sch
@@ -65,8 +81,18 @@ build/stim/chain_long_run.spice: tools/gfsk.tcl
 build/stim/chain_acquisition.spice: tools/gfsk.tcl
 	tclsh tools/gfsk.tcl -bits 101011100010101011100010101011100010101011100010 -lead 6e-6 -tail 2e-6 -out $@
 
+# Build the real-number model. Verilator's default -Os ran a 2000-bit record seven times
+# slower than -O2.
+MODEL_SOURCES := $(wildcard model/*.sv)
+model: build/model/pohdem_model
+
+build/model/pohdem_model: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary -j 2 -CFLAGS -O2 --top-module pohdem_model -Mdir build/model -o pohdem_model \
+	    $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+
 # Run the whole chain at typical
-chain: all
+chain: deps all
 	signoff sim signoff/pohdem.toml chain_2mv --corner tt
 	@cat build/signoff/pohdem.sim.chain_2mv/spec/chain_2mv/tt/post.log
 
@@ -94,6 +120,104 @@ crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    -j 2 --out build/signoff/crossings
 
+# Sensitivity estimate from the limiter's .noise and the model, outside CI. The model bench
+# and the noise bench run at every corner, then each corner's sweeps run on a core of their own.
+SENSITIVITY := build/sensitivity
+SENSITIVITY_CORNERS := tt ss_cold ff_hot
+
+sensitivity: deps model $(NETLISTS) build/pex/oneshot_core.spice
+	rm -rf $(SENSITIVITY)
+	signoff sim crossings/sensitivity.toml model limiter_noise --corner tt,ss_cold,ff_hot -j 3 \
+	    --out $(SENSITIVITY)/sim
+	tclsh tools/gfsk.tcl -prbs 2000 -out $(SENSITIVITY)/prbs.spice
+	tclsh tools/gfsk.tcl -prbs 2000 -fade 1 -out $(SENSITIVITY)/prbs_faded.spice
+	@status=0; pids=""; \
+	for corner in $(SENSITIVITY_CORNERS); do \
+	    tclsh tools/sensitivity.tcl params $(SENSITIVITY)/$$corner/params.txt \
+	        $(SENSITIVITY)/sim/spec/model/$$corner/model_params.txt \
+	        $(SENSITIVITY)/sim/spec/limiter_noise/$$corner/run.log || exit 1; \
+	    tclsh tools/sensitivity.tcl run -corner $$corner -params $(SENSITIVITY)/$$corner/params.txt \
+	        -record0 $(SENSITIVITY)/prbs.spice -record1 $(SENSITIVITY)/prbs_faded.spice \
+	        -out $(SENSITIVITY)/$$corner > $(SENSITIVITY)/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(SENSITIVITY_CORNERS); do cat $(SENSITIVITY)/$$corner.log; done; \
+	exit $$status
+	tclsh tools/sensitivity.tcl summary doc/sensitivity.csv \
+	    $(foreach corner,$(SENSITIVITY_CORNERS),$(corner)=$(SENSITIVITY)/$(corner)/points.csv)
+
+$(SENSITIVITY)/tt/points.csv:
+	$(MAKE) sensitivity
+
+# Datasheet plots in doc/plots and the model check, outside CI. Each simulation below runs once
+# into build/datasheet and is kept: remove that folder to run them again. The model check and
+# the plots are made again every time.
+DATASHEET := build/datasheet
+PLOT_DATA := $(DATASHEET)/plot
+NOISE_CHECK_SNR := 15
+TRANSFER_IF := 1.85e6,1.875e6,1.9e6,1.925e6,1.95e6,1.975e6,2e6,2.025e6,2.05e6,2.075e6,2.1e6,2.125e6,2.15e6
+DATASHEET_RUNS := $(DATASHEET)/oneshot_drift/spec/values.csv $(DATASHEET)/lpf_response/spec/values.csv \
+    $(DATASHEET)/transfer/spec/values.csv $(DATASHEET)/chain_2mv/spec/values.csv \
+    $(DATASHEET)/chain_noise/spec/values.csv
+
+# Draw one plot from its script, its table and the table's label file
+draw = gnuplot -e "data_file='$(2)'; label_file='$(basename $(2)).gp'; output_file='doc/plots/$(1).png'; $(3)" \
+    tools/plots/$(4).gp
+
+datasheet: deps-plot model $(DATASHEET_RUNS) $(SENSITIVITY)/tt/points.csv
+	tclsh tools/modelcheck.tcl -params $(SENSITIVITY)/sim -chain $(DATASHEET)/chain_2mv \
+	    -noise_chain $(DATASHEET)/chain_noise -snr $(NOISE_CHECK_SNR) -transfer $(DATASHEET)/transfer \
+	    -out $(DATASHEET)/check
+	@mkdir -p doc/plots
+	tclsh tools/plotdata.tcl drift $(DATASHEET)/oneshot_drift $(PLOT_DATA)/pulse_width.dat \
+	    "signoff sim signoff/pohdem.toml oneshot_drift (make datasheet)"
+	$(call draw,pulse_width,$(PLOT_DATA)/pulse_width.dat,,pulse_width)
+	tclsh tools/plotdata.tcl response $(DATASHEET)/lpf_response $(PLOT_DATA)/filter.dat \
+	    "signoff sim crossings/sensitivity.toml lpf_response (make datasheet)"
+	$(call draw,filter,$(PLOT_DATA)/filter.dat,,filter)
+	tclsh tools/plotdata.tcl wave $(DATASHEET)/chain_2mv/spec/chain_2mv/tt/wave.txt 5e-6 \
+	    $(PLOT_DATA)/chain_wave.dat "signoff sim signoff/pohdem.toml chain_2mv --corner tt (make datasheet)"
+	$(call draw,chain_wave,$(PLOT_DATA)/chain_wave.dat,,chain_wave)
+	tclsh tools/plotdata.tcl table $(DATASHEET)/check/transfer.dat 3 $(PLOT_DATA)/transfer.dat \
+	    "signoff sim crossings/sensitivity.toml transfer and the model (make datasheet)"
+	$(call draw,transfer,$(PLOT_DATA)/transfer.dat,,transfer)
+	tclsh tools/plotdata.tcl ber amplitude $(PLOT_DATA)/ber_amplitude.dat \
+	    "make sensitivity, model with the limiter's .noise" \
+	    $(foreach corner,$(SENSITIVITY_CORNERS),$(corner)=$(SENSITIVITY)/$(corner)/points.csv)
+	$(call draw,ber_amplitude,$(PLOT_DATA)/ber_amplitude.dat,bounds_file='$(PLOT_DATA)/ber_amplitude_bounds.dat'; \
+	    plot_title='Bit-error rate against IF amplitude, estimate from .noise and the model'; \
+	    axis_title='IF amplitude (mV peak)'; axis_log=1,ber)
+	tclsh tools/plotdata.tcl ber snr $(PLOT_DATA)/ber_snr.dat \
+	    "make sensitivity, model with the limiter's .noise, 2 mV peak" \
+	    $(foreach corner,$(SENSITIVITY_CORNERS),$(corner)=$(SENSITIVITY)/$(corner)/points.csv)
+	$(call draw,ber_snr,$(PLOT_DATA)/ber_snr.dat,bounds_file='$(PLOT_DATA)/ber_snr_bounds.dat'; \
+	    plot_title='Bit-error rate against SNR in 300 kHz, estimate from .noise and the model'; \
+	    axis_title='SNR (dB)'; axis_log=0,ber)
+
+$(DATASHEET)/oneshot_drift/spec/values.csv: | $(NETLISTS) build/pex/oneshot_core.spice
+	signoff sim signoff/pohdem.toml oneshot_drift --corner tt,ss_cold,ff_hot --at vdd=1.62,1.8,1.98 \
+	    --at temp=-40,-20,0,27,45,65,85 -j 3 --out $(DATASHEET)/oneshot_drift
+
+$(DATASHEET)/lpf_response/spec/values.csv: | $(NETLISTS)
+	signoff sim crossings/sensitivity.toml lpf_response --corner tt,ss_cold,ff_hot -j 3 \
+	    --out $(DATASHEET)/lpf_response
+
+$(DATASHEET)/transfer/spec/values.csv: | $(NETLISTS) build/pex/oneshot_core.spice
+	signoff sim crossings/sensitivity.toml transfer --corner tt --at fif=$(TRANSFER_IF) -j 3 \
+	    --out $(DATASHEET)/transfer
+
+$(DATASHEET)/chain_2mv/spec/values.csv: | $(NETLISTS) build/pex/oneshot_core.spice build/stim/chain_2mv.spice
+	signoff sim signoff/pohdem.toml chain_2mv --corner tt,ss_cold,ff_hot -j 3 --out $(DATASHEET)/chain_2mv
+
+# The chain with IF noise near the 1e-3 point, and the same run without it
+build/stim/chain_noise.spice: tools/pwlnoise.tcl
+	tclsh tools/pwlnoise.tcl -amp 0.002 -snr_db $(NOISE_CHECK_SNR) -shape butterworth2 -seed 1 -out $@
+
+$(DATASHEET)/chain_noise/spec/values.csv: | $(NETLISTS) build/pex/oneshot_core.spice build/stim/chain_2mv.spice \
+    build/stim/chain_noise.spice
+	signoff sim crossings/sensitivity.toml chain_noise --corner tt --at noise_on=0,1 -j 2 \
+	    --out $(DATASHEET)/chain_noise
+
 tools-test:
 	tclsh tests/all.tcl
 
@@ -120,7 +244,7 @@ signoff: all
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: all tools-test signoff
+test: deps all tools-test signoff
 
 clean:
 	rm -rf build

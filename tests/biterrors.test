@@ -157,6 +157,14 @@ test pattern-line {the pattern line of a stimulus file is read} -setup {
     biterrors::pattern $path
 } -result {bits 1100 rate 120e3 lead 5e-6}
 
+test pattern-line-long {a pattern line of 5000 bits is read whole} -setup {
+    set bits [string repeat 10 2500]
+    set path [makeFile "* GFSK stimulus\n* pattern bits=$bits rate=120e3 lead=5e-6 deviation=100e3 fade=0 end=1e-4\n.csparam pattern_lead = 5e-6\n" long.spice]
+} -body {
+    set long [biterrors::pattern $path]
+    list [string length [dict get $long bits]] [string range [dict get $long bits] end-3 end] [dict get $long rate]
+} -result {5000 1010 120e3}
+
 test no-pattern-line {a stimulus without its pattern line fails} -setup {
     set path [makeFile "* nothing here\n" empty.spice]
 } -body {

@@ -74,6 +74,13 @@ test no-params {the port is appended to a header without parameters} -setup {
     lindex [split [lindex [gatesplit::derive [netlist::cards $path] cell B B_GATE cell_split] 0] \n] 1
 } -result {.subckt cell_split A B B_GATE}
 
+test expose-internal {an inner net of a flat cell becomes a port after the new one} -setup {
+    set path [makeFile ".subckt cell A B\nXM1 n A 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1\nXM2 B n 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1\nC1 n 0 1f\n.ends\n" flat.spice]
+} -body {
+    set result [gatesplit::derive [netlist::cards $path] cell n N_GATE cell_split move yes]
+    list [lrange [split [lindex $result 0] \n] 0 3] [lrange $result 1 2]
+} -result {{{* cell_split: cell with its MOS gates on n moved to port N_GATE, n made a port} {.subckt cell_split A B N_GATE n} {XM1 n A 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1} {XM2 B N_GATE 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1}} {XM2 {XM1 C1}}}
+
 # Inputs that must fail
 test missing-file {a missing netlist fails} -body {
     netlist::cards /nonexistent/cell.spice
@@ -111,6 +118,14 @@ test bad-diodes {a diode choice other than move or keep fails} -body {
     split_mirror PB stay
 } -returnCodes error -result {diodes must be move or keep, not 'stay'}
 
+test expose-port {a net that is already a port cannot be exposed again} -body {
+    gatesplit::derive [netlist::cards $mirror] mirror PB PB_GATE mirror_split keep yes
+} -returnCodes error -result {net PB is already a port of subcircuit mirror}
+
+test bad-expose {an expose choice other than yes or no fails} -body {
+    gatesplit::derive [netlist::cards $mirror] mirror PB PB_GATE mirror_split keep 1
+} -returnCodes error -result {expose must be yes or no, not '1'}
+
 # Command
 test command-known {the command writes the copy and reports what moved} -setup {
     set out [file join [temporaryDirectory] mirror_split.spice]
@@ -141,6 +156,21 @@ test command-same-name {the command refuses a copy named as its source} -body {
         -port PB_GATE -name MIRROR -out [file join [temporaryDirectory] same.spice]} message]
     list $code [string match {*name of its own*} $message]
 } -result {1 1}
+
+test command-expose {the command makes an inner net a port} -setup {
+    set path [makeFile ".subckt cell A B\nXM1 n A 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1\nXM2 B n 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1\n.ends\n" flat_command.spice]
+    set out [file join [temporaryDirectory] flat_split.spice]
+    file delete $out
+} -body {
+    exec [info nameofexecutable] $tool -netlist $path -subckt cell -net n -port N_GATE \
+        -name cell_split -expose yes -out $out
+    set channel [open $out]
+    set text [read $channel]
+    close $channel
+    lindex [split $text \n] 1
+} -cleanup {
+    file delete $out
+} -result {.subckt cell_split A B N_GATE n}
 
 test command-missing-option {the command fails without -net} -body {
     set code [catch {exec [info nameofexecutable] $tool -netlist $mirror -subckt mirror \

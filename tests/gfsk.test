@@ -150,5 +150,81 @@ test command-fails {the command exits 1 with a message on a garbled pattern} -bo
     list $code [string match *must\ be\ a\ string* $message]
 } -result {1 1}
 
+# PRBS-9 and the fast sum
+proc runs {bits} {
+    set longest [dict create 0 0 1 0]
+    foreach run [regexp -all -inline {0+|1+} $bits] {
+        set bit [string index $run 0]
+        dict set longest $bit [expr {max([dict get $longest $bit], [string length $run])}]
+    }
+    return $longest
+}
+
+test prbs-start {PRBS-9 starts with the all-ones state and then five zeros} -body {
+    gfsk::prbs9 15
+} -result 111111111000001
+
+test prbs-sequence {PRBS-9 follows x^9 + x^5 + 1 with period 511, 256 ones and runs of 9 and 8} -body {
+    set bits [gfsk::prbs9 1022]
+    set wrong 0
+    for {set index 9} {$index < 1022} {incr index} {
+        if {[string index $bits $index] != ([string index $bits $index-9] ^ [string index $bits $index-5])} {
+            incr wrong
+        }
+    }
+    set period [string range $bits 0 510]
+    list $wrong [expr {[string range $bits 511 end] eq $period}] \
+        [regexp -all 1 $period] [runs $period]
+} -result {0 1 256 {0 8 1 9}}
+
+test prbs-option {-prbs sets the pattern and the written pattern line} -setup {
+    set path [file join $scratch prbs.spice]
+    gfsk::write [gfsk::options [list -out $path -prbs 20 -lead 1e-6 -tail 1e-6]]
+} -body {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^\* pattern bits=(\S+) } $text -> bits] $bits \
+        [regexp -line {^\.csparam pattern_count = 20$} $text]
+} -result {1 11111111100000111101 1}
+
+test prbs-and-bits {-prbs with -bits fails} -body {
+    gfsk::options {-bits 1010 -prbs 100}
+} -returnCodes error -result {give either -bits or -prbs, not both}
+
+test prbs-garbled {a -prbs that is not a whole number fails} -body {
+    list [catch {gfsk::options {-prbs 2k}} message] $message [catch {gfsk::options {-prbs -4}}]
+} -result {1 {-prbs must be a whole number of bits, not '2k'} 1}
+
+# Largest difference between the tabulated deviation and the direct sum, every 7th half step
+proc table_error {arguments} {
+    set config [gfsk::options $arguments]
+    set symbols [gfsk::symbols $config]
+    set count [expr {2 * int(ceil([gfsk::duration $config] / [dict get $config step]))}]
+    set values [gfsk::deviations $config $symbols $count]
+    set worst 0.0
+    for {set n 0} {$n <= $count} {incr n 7} {
+        set direct [gfsk::deviation $config $symbols [gfsk::grid_time $n [dict get $config step]]]
+        set worst [expr {max($worst, abs([lindex $values $n] - $direct))}]
+    }
+    list [expr {[llength $values] == $count + 1}] [expr {$worst < 1e-6}]
+}
+
+test repeat-found {at 120 kbps three bits span 2000 half steps of 12.5 ns} -body {
+    list [gfsk::repeat [gfsk::options {}] 20] [lindex [gfsk::repeat [gfsk::options {-rate 117.3e3 -step 100e-9}] 20] 1]
+} -result {{3 2000} 0}
+
+test table-repeating {the tabulated deviation of a PRBS record equals the direct sum} -body {
+    table_error {-prbs 30}
+} -result {1 1}
+
+test table-single {without a repeat every symbol's own table equals the direct sum} -body {
+    table_error {-prbs 6 -rate 117.3e3 -step 100e-9}
+} -result {1 1}
+
+test time-digits {the time column gains digits beyond 1 ms} -body {
+    lmap arguments {{} {-prbs 1000} {-prbs 2000}} {gfsk::time_digits [gfsk::options $arguments]}
+} -result {6 7 8}
+
 removeDirectory gfsk_scratch
 cleanupTests

@@ -13,10 +13,17 @@ proc biterrors::pattern {path} {
     if {![file readable $path]} {
         error "stimulus file $path cannot be read"
     }
+    # Search the comment lines at the top, which hold the pattern line however long it is
     set channel [open $path r]
-    set text [read $channel 4096]
+    set found 0
+    while {[gets $channel line] >= 0 && [string index $line 0] eq "*"} {
+        if {[regexp {^\* pattern bits=([01]+) rate=(\S+) lead=(\S+)} $line -> bits rate lead]} {
+            set found 1
+            break
+        }
+    }
     close $channel
-    if {![regexp -line {^\* pattern bits=([01]+) rate=(\S+) lead=(\S+)} $text -> bits rate lead]} {
+    if {!$found} {
         error "stimulus file $path has no pattern line"
     }
     if {![finite $rate] || $rate <= 0 || ![finite $lead] || $lead < 0} {

@@ -63,9 +63,14 @@ proc gatesplit::uses {cards net} {
 
 # Derive the split copy: returns its text, the instances moved and those left on the net.
 # With diodes "keep", a device whose drain and gate are both on the net stays whole on the drain side.
-proc gatesplit::derive {cards subckt net port name {diodes move}} {
+# With expose "yes", the net itself becomes a port after the new one, for a net that is inside
+# the subcircuit (an extracted flat cell).
+proc gatesplit::derive {cards subckt net port name {diodes move} {expose no}} {
     if {$diodes ni {move keep}} {
         error "diodes must be move or keep, not '$diodes'"
+    }
+    if {$expose ni {yes no}} {
+        error "expose must be yes or no, not '$expose'"
     }
     lassign [find_subckt $cards $subckt] header body
     if {[uses [list $header {*}$body] $port]} {
@@ -111,11 +116,21 @@ proc gatesplit::derive {cards subckt net port name {diodes move}} {
             break
         }
     }
-    set header [join [linsert [lreplace $fields 1 1 $name] $end $port] " "]
+    set ports [list $port]
+    if {$expose eq "yes"} {
+        if {[lsearch -exact -nocase [lrange $fields 2 [expr {$end - 1}]] $net] >= 0} {
+            error "net $net is already a port of subcircuit $subckt"
+        }
+        lappend ports $net
+    }
+    set header [join [linsert [lreplace $fields 1 1 $name] $end {*}$ports] " "]
 
     set text "* $name: $subckt with its MOS gates on $net moved to port $port"
     if {$diodes eq "keep"} {
         append text ", diode-connected devices kept whole"
+    }
+    if {$expose eq "yes"} {
+        append text ", $net made a port"
     }
     append text \n
     append text "$header\n" [join $lines \n] "\n.ends\n"
@@ -123,7 +138,7 @@ proc gatesplit::derive {cards subckt net port name {diodes move}} {
 }
 
 proc gatesplit::main {arguments} {
-    set options [dict create -netlist {} -subckt {} -net {} -port {} -name {} -out {} -diodes move]
+    set options [dict create -netlist {} -subckt {} -net {} -port {} -name {} -out {} -diodes move -expose no]
     if {[catch {
         if {[llength $arguments] % 2} {
             error "option [lindex $arguments end] has no value"
@@ -139,13 +154,13 @@ proc gatesplit::main {arguments} {
                 error "$flag is not given"
             }
         }
-        foreach key {netlist subckt net port name out diodes} {
+        foreach key {netlist subckt net port name out diodes expose} {
             set $key [dict get $options -$key]
         }
         if {[string equal -nocase $name $subckt]} {
             error "the copy must have a name of its own, not $subckt"
         }
-        lassign [derive [netlist::cards $netlist] $subckt $net $port $name $diodes] text moved kept
+        lassign [derive [netlist::cards $netlist] $subckt $net $port $name $diodes $expose] text moved kept
 
         # Write through a temporary file so that a failed run leaves no output
         file mkdir [file dirname $out]

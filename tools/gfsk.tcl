@@ -6,7 +6,7 @@ package require math::special
 namespace eval gfsk {
     variable defaults [dict create \
         bits 101011100010 rate 120e3 deviation 100e3 bt 0.5 \
-        lead 5e-6 tail 3e-6 step 25e-9 fade 0 fade_freq 36e3 fade_depth 0.5 out {}]
+        lead 5e-6 tail 3e-6 step 25e-9 fade 0 fade_freq 36e3 fade_depth 0.5 prbs 0 out {}]
 }
 
 # Parse -name value pairs over the defaults
@@ -24,6 +24,16 @@ proc gfsk::options {arguments} {
         dict set config $name $value
     }
 
+    set prbs [dict get $config prbs]
+    if {![string is entier -strict $prbs] || $prbs < 0} {
+        error "-prbs must be a whole number of bits, not '$prbs'"
+    }
+    if {$prbs > 0} {
+        if {"-bits" in [dict keys $arguments]} {
+            error "give either -bits or -prbs, not both"
+        }
+        dict set config bits [prbs9 $prbs]
+    }
     if {![regexp {^[01]+$} [dict get $config bits]]} {
         error "pattern '[dict get $config bits]' must be a string of 0 and 1"
     }
@@ -46,6 +56,16 @@ proc gfsk::options {arguments} {
         error "-fade_depth must not exceed 1"
     }
     return $config
+}
+
+# PRBS-9 (x^9 + x^5 + 1) from the all-ones state: every bit is the XOR of the bits nine and
+# five places before it
+proc gfsk::prbs9 {count} {
+    set bits [lrepeat [expr {min($count, 9)}] 1]
+    for {set index 9} {$index < $count} {incr index} {
+        lappend bits [expr {[lindex $bits $index-9] ^ [lindex $bits $index-5]}]
+    }
+    return [join $bits ""]
 }
 
 # Gaussian-filtered rectangular frequency pulse, peak near 1 at its centre
@@ -101,6 +121,101 @@ proc gfsk::envelope {config t} {
     return [expr {1.0 - [dict get $config fade_depth] * (1.0 - cos($angle)) / 2.0}]
 }
 
+# Time of half step n, as the phase integration reaches it
+proc gfsk::grid_time {n step} {
+    if {$n == 0} {
+        return 0.0
+    }
+    set index [expr {($n + 1) / 2}]
+    set slice [expr {$n - 2 * ($index - 1)}]
+    return [expr {($index - 1) * $step + $slice * $step / 2}]
+}
+
+# Symbol interval that holds half step n, with the rounding of gfsk::deviation
+proc gfsk::interval {config n} {
+    set t [grid_time $n [dict get $config step]]
+    set period [expr {1.0 / [dict get $config rate]}]
+    return [expr {int(floor(($t - [dict get $config lead]) / $period))}]
+}
+
+# Repeat of the symbol grid on the half-step grid: q symbols span exactly p half steps.
+# Where no q up to 64 fits, every symbol gets a table of its own, which is as slow as a
+# direct sum.
+proc gfsk::repeat {config count} {
+    set ratio [expr {2.0 / ([dict get $config rate] * [dict get $config step])}]
+    for {set q 1} {$q <= 64} {incr q} {
+        set p [expr {round($q * $ratio)}]
+        if {abs($q * $ratio - $p) < 1e-6} {
+            return [list $q $p]
+        }
+    }
+    return [list $count 0]
+}
+
+# Deviation at half steps first to last, all in one symbol interval. A class's table holds
+# the pulse of its first symbol at every half step, which a later symbol of the class reads
+# p half steps on for each repeat.
+proc gfsk::interval_deviation {config symbols interval first last repeat} {
+    upvar 1 tables tables
+    lassign $repeat q p
+    set period [expr {1.0 / [dict get $config rate]}]
+    set lead [dict get $config lead]
+    set step [dict get $config step]
+    set bt [dict get $config bt]
+    set lowest [expr {max(0, $interval - 3)}]
+    set highest [expr {min([llength $symbols] - 1, $interval + 3)}]
+    set values {}
+    for {set n $first} {$n <= $last} {incr n} {
+        set sum 0.0
+        for {set index $lowest} {$index <= $highest} {incr index} {
+            set class [expr {$index % $q}]
+            set m [expr {$n - ($index / $q) * $p}]
+            if {![info exists tables($class,$m)]} {
+                set centre [expr {$lead + ($class + 0.5) * $period}]
+                set tables($class,$m) [pulse [expr {[grid_time $m $step] - $centre}] $period $bt]
+            }
+            set sum [expr {$sum + [lindex $symbols $index] * $tables($class,$m)}]
+        }
+        lappend values [expr {[dict get $config deviation] * $sum}]
+    }
+    return $values
+}
+
+# Deviation at every half step. Intervals with the same class, symbols and grid offset
+# repeat exactly, so each is summed once.
+proc gfsk::deviations {config symbols count} {
+    set repeat [repeat $config [llength $symbols]]
+    lassign $repeat q p
+    set period [expr {1.0 / [dict get $config rate]}]
+    set half [expr {[dict get $config step] / 2.0}]
+    set lead [dict get $config lead]
+    array set tables {}
+    set sums [dict create]
+    set values {}
+    set n 0
+    while {$n <= $count} {
+        # find the last half step of this interval
+        set interval [interval $config $n]
+        set guess [expr {int(($lead + ($interval + 1) * $period) / $half)}]
+        set last [expr {min($count, max($n, $guess - 2))}]
+        while {$last < $count && [interval $config [expr {$last + 1}]] == $interval} {
+            incr last
+        }
+
+        set lowest [expr {max(0, $interval - 3)}]
+        set highest [expr {min([llength $symbols] - 1, $interval + 3)}]
+        set shift [expr {($interval / $q) * $p}]
+        set key [list [expr {$interval - $lowest}] [expr {$highest - $interval}] [expr {$interval % $q}] \
+            [expr {$n - $shift}] [expr {$last - $n}] [lrange $symbols $lowest $highest]]
+        if {![dict exists $sums $key]} {
+            dict set sums $key [interval_deviation $config $symbols $interval $n $last $repeat]
+        }
+        lappend values {*}[dict get $sums $key]
+        set n [expr {$last + 1}]
+    }
+    return $values
+}
+
 # Integrate the deviation into phase, in radians, at every step
 proc gfsk::phase_points {config} {
     set symbols [symbols $config]
@@ -108,14 +223,14 @@ proc gfsk::phase_points {config} {
     set end [duration $config]
     set count [expr {int(ceil($end / $step))}]
     set slices 2
+    set deviation [deviations $config $symbols [expr {$slices * $count}]]
     set phase 0.0
     set points [list 0.0 0.0]
-    set previous [deviation $config $symbols 0.0]
+    set previous [lindex $deviation 0]
+    set n 0
     for {set index 1} {$index <= $count} {incr index} {
-        set start [expr {($index - 1) * $step}]
         for {set slice 1} {$slice <= $slices} {incr slice} {
-            set t [expr {$start + $slice * $step / $slices}]
-            set value [deviation $config $symbols $t]
+            set value [lindex $deviation [incr n]]
             set phase [expr {$phase + acos(-1) * ($previous + $value) * $step / $slices}]
             set previous $value
         }
@@ -124,11 +239,11 @@ proc gfsk::phase_points {config} {
     return $points
 }
 
-proc gfsk::pwl_lines {name node points} {
+proc gfsk::pwl_lines {name node points digits} {
     set lines [list "$name $node 0 PWL("]
     set row {}
     foreach {t value} $points {
-        lappend row [format "%.6e %.9e" $t $value]
+        lappend row [format "%.${digits}e %.9e" $t $value]
         if {[llength $row] == 4} {
             lappend lines "+ [join $row { }]"
             set row {}
@@ -139,6 +254,14 @@ proc gfsk::pwl_lines {name node points} {
     }
     lappend lines "+ )"
     return $lines
+}
+
+# Digits of the time column. Seven significant digits resolve a hundredth of the step up to
+# 1 ms, and a longer record gets more.
+proc gfsk::time_digits {config} {
+    set exponent [expr {floor(log10([duration $config]))}]
+    set needed [expr {int(ceil($exponent - log10([dict get $config step] / 100.0)))}]
+    return [expr {max(6, $needed)}]
 }
 
 # Write the include file with the phase and envelope sources
@@ -162,8 +285,9 @@ proc gfsk::write {config} {
     puts $channel [format ".csparam pattern_lead = %.9e" [dict get $config lead]]
     puts $channel [format ".csparam pattern_bit = %.9e" [expr {1.0 / [dict get $config rate]}]]
     puts $channel ".csparam pattern_count = [string length [dict get $config bits]]"
-    puts $channel [join [pwl_lines Vphase phase $phase] \n]
-    puts $channel [join [pwl_lines Venvelope envelope $envelope] \n]
+    set digits [time_digits $config]
+    puts $channel [join [pwl_lines Vphase phase $phase $digits] \n]
+    puts $channel [join [pwl_lines Venvelope envelope $envelope $digits] \n]
     close $channel
     return [expr {[llength $phase] / 2}]
 }
@@ -176,7 +300,11 @@ proc gfsk::main {arguments} {
         puts stderr "gfsk: error: $message"
         exit 1
     }
-    puts "gfsk: wrote $count points of [dict get $config bits] to [dict get $config out]"
+    set bits [dict get $config bits]
+    if {[string length $bits] > 64} {
+        set bits "[string length $bits] bits"
+    }
+    puts "gfsk: wrote $count points of $bits to [dict get $config out]"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
