@@ -4,7 +4,9 @@ Design review
 The plan of Pohdem was read by reviewers who had only the specification and the plan, and each
 finding below was worked through on a concrete case. A second round of cases came later, also
 from reading the plan, and each was then run on the blocks as built. The cases T1 to T8 came
-from reading the netlists and testbenches of the built chain, some with a simulation. The table keeps the
+from reading the netlists and testbenches of the built chain, some with a simulation, and V1 to
+V3 from reading the drawn core's layout script, its extracted netlist and the benches, with four
+runs of the one-shot on the extracted core. The table keeps the
 failing case, its severity, what was done about it and the test or run that now covers it.
 
 .. list-table::
@@ -207,3 +209,34 @@ failing case, its severity, what was done about it and the test or run that now 
        took 15 minutes 21 seconds on a clean clone of 8856ca6, where the commit before these
        changes took 18 minutes 43 seconds on the same machine that day.
      - `time` of .ci/run on a clean clone (README, Open items)
+   * - V1
+     - The core's two loops were judged on their schematics only, while the extraction adds
+       178 fF between bg and amp_cz beside the Miller capacitor and 11 fF between amp_o1 and
+       amp_d1.
+     - minor
+     - Both loops are broken in the flat extracted netlist by tools/gatesplit.tcl at run time:
+       the nine source gates on bg move to the break for the threshold loop, and the 36 gates
+       on pb for the reference loop, the diode MP1 staying whole on the drain side. Both stay within
+       0.3 degrees and 0.02 dB of the schematic (signoff sim of vth_pm_extracted and
+       ref_loop_extracted on 2026-12-24: 85.5, 90.1 and 81.6 degrees, -11.96, -12.40 and
+       -11.73 dB at tt, ss_cold and ff_hot).
+     - project rows vth_pm_extracted and ref_loop_margin_extracted (every corner)
+   * - V2
+     - After silence the IP decides right only after 233, 392 and 167 us (tt, ss_cold, ff_hot),
+       because demod idles near VDD and the threshold mean travels from there with a main pole
+       of 61 to 89 us.
+     - serious for a receiver, outside the specification
+     - None in the circuit yet. The datasheet gives the acquisition time at each corner and the
+       preamble that a receiver must send. A fast-acquisition mode comes after the
+       specification is built.
+     - project row acquisition_pattern (make chain-acquisition, outside CI), listed as missed at
+       ss_cold in signoff/pending
+   * - V3
+     - The layout script lets its channel router and trunk placer decide which nets run side by
+       side, and nothing shields the ramp. It couples 12.8 fF to pb, 3.4 fF to lat_qp, 2.0 fF
+       to lat_qn and 1.9 fF to rst (summed from build/pex/oneshot_core.spice), about 0.3 % of
+       the width by hand estimate.
+     - minor
+     - None yet. The redraw with tracks assigned by hand and shields beside the ramp, vth and
+       the reference's gate node comes with the next drawn blocks.
+     - row oneshot_drift_extracted, and the couplings read from the extracted netlist

@@ -393,3 +393,53 @@ simulated them nominal (MC_MM_SWITCH=0 in each deck), so the target ran the nomi
 over. No figure had been taken from it. The mismatch rows chain_2mv_mismatch and
 chain_faded_mismatch (stretch, two seeds) now sit in crossings/crossings.toml, and the target
 runs through that configuration.
+
+## Model and its benches
+
+**The faster stimulus writer risked other digits.** tools/gfsk.tcl evaluated two erf terms per
+symbol and time point, and took 66 s for 200 bits, about 11 minutes for a 2000-bit record.
+tcllib's erf differs from libm's by up to 1.3e-14 at large arguments, so a closed form with
+another erf could move printed digits of the existing stimuli. The writer now tabulates the
+pulse once for each class of symbol position with the same erf. The symbol grid repeats every
+three bits, so the first three symbols take the old values exactly and later ones agree within
+1e-6 Hz. The four stimuli of the chain benches came out byte-equal (`cmp`), and 2000 bits take
+about 6 s. Records longer than 1 ms print their times with one more digit, because 7 digits
+rounded times past 10 ms to 10 ns on a 25 ns grid.
+
+**The model ran a 2000-bit record in 91 s.** Verilator's default -Os left the queue operations
+as calls. The Makefile builds with -O2, seven times faster. The PWL reader also went back to the
+first point whenever it was asked for an earlier time, so reading the phase at each bit centre
+scanned the whole record. It now steps back from the current segment, which halved the time
+again, to 5 to 6 s.
+
+**The threshold's travel read 0.18 mV off in the model's own test.** With a 5 us lead, the
+Gaussian pulses of a 10 kbps record start their ramp before time 0, so the IF stepped at the
+start. That test's stimulus has a 100 us lead, and its expected travel takes the filter's
+3.2 us group delay into the threshold's time constant.
+
+**Under noise, demod's mean is not the zero-crossing rate.** The 100 ns one-shot ignores
+crossings closer together than its pulse, so Rice's crossing rate does not give the mean of
+demod with noise. With a 10 ns pulse the model gave 1.727844 V against Rice's 1.727836 V, which
+checks the centre and width of its IF noise band.
+
+**The fault left the pulse deck without its triggers.** The model bench's pulse deck first
+timed four triggers with `meas`. With the doubler fault only two exist, the failed measure
+printed an error line, and signoff voided the run, which is no catch. The deck now writes the
+trigger waveform, and the bench takes the mean width of the triggers that are there (at least
+one).
+
+**The threshold's time constant moved with the slicer's latch.** With demod at the threshold the
+operating point leaves the Allstot latch balanced, and its later decision kicks the threshold by
+about 1.2 mV. In the model bench's copy of the slicer_hyst circuit the 63 % time read 91.9 us at
+ss_cold against slicer_hyst's 88.9 us. The model's slicer deck starts the latch at DATA 0, as
+the chain testbench does, and reads 75.0, 89.6 and 60.8 us (tt, ss_cold, ff_hot). slicer_hyst
+keeps its balanced start, so its tau_us carries this latch kick.
+
+**ngspice run by hand gave other figures.** signoff starts ngspice with its own `.spiceinit`
+(ngbehavior=hsa, found through SPICE_USERINIT_DIR). A run without it gave 15.46 mV of
+hysteresis against 14.91 mV. The command benches inherit the setting from signoff, and a run by
+hand must set SPICE_USERINIT_DIR the same way.
+
+**The core's bg and pb are not ports.** The extracted core is flat, so tools/gatesplit.tcl could
+move the gates on bg or pb but the break could not be reached from a testbench. Its -expose
+option makes the split net a port of the new subcircuit as well.
