@@ -185,13 +185,13 @@ datasheet: deps-plot model $(DATASHEET_RUNS) $(SENSITIVITY)/tt/points.csv
 	    "make sensitivity, model with the limiter's .noise" \
 	    $(foreach corner,$(SENSITIVITY_CORNERS),$(corner)=$(SENSITIVITY)/$(corner)/points.csv)
 	$(call draw,ber_amplitude,$(PLOT_DATA)/ber_amplitude.dat,bounds_file='$(PLOT_DATA)/ber_amplitude_bounds.dat'; \
-	    plot_title='Bit-error rate against IF amplitude, estimate from .noise and the model'; \
+	    plot_title='Bit-error rate against IF amplitude (estimate from .noise and the model)'; \
 	    axis_title='IF amplitude (mV peak)'; axis_log=1,ber)
 	tclsh tools/plotdata.tcl ber snr $(PLOT_DATA)/ber_snr.dat \
-	    "make sensitivity, model with the limiter's .noise, 2 mV peak" \
+	    "make sensitivity, model with the limiter's .noise, 6 mV peak" \
 	    $(foreach corner,$(SENSITIVITY_CORNERS),$(corner)=$(SENSITIVITY)/$(corner)/points.csv)
 	$(call draw,ber_snr,$(PLOT_DATA)/ber_snr.dat,bounds_file='$(PLOT_DATA)/ber_snr_bounds.dat'; \
-	    plot_title='Bit-error rate against SNR in 300 kHz, estimate from .noise and the model'; \
+	    plot_title='Bit-error rate against SNR in 300 kHz at 6 mV (estimate from .noise and the model)'; \
 	    axis_title='SNR (dB)'; axis_log=0,ber)
 
 $(DATASHEET)/oneshot_drift/spec/values.csv: | $(NETLISTS) build/pex/oneshot_core.spice
