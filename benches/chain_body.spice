@@ -7,7 +7,7 @@
 .include blocks/slicer.spice
 .include blocks/pohdem.spice
 
-.param fif=2e6 modulate=0
+.param fif=2e6 modulate=0 carrier_level=1
 .param avgp0=0 avgn0=0 demod0=0 thr0=0 sk1_0=0 sk2_0=0 sk3_0=0
 .csparam supply = {vdd}
 
@@ -20,7 +20,7 @@ vload VDDL 0 {vdd}
 * zero mean. A sine switched on at full amplitude leaves a DC step of amp/(w*RC) on the
 * limiter's input coupling, which settles over several microseconds and moves the limiter's
 * mean outputs meanwhile.
-bif if_source 0 V = {amp} * (time < 0.25u ? 0.5 : 1) * (1 + {modulate} * (v(envelope) - 1))
+bif if_source 0 V = {amp} * {carrier_level} * (time < 0.25u ? 0.5 : 1) * (1 + {modulate} * (v(envelope) - 1))
 + * sin(2 * pi * {fif} * time + {modulate} * v(phase))
 rsource if_source IF_IN 1k
 
@@ -64,14 +64,43 @@ set sk2 = "$&node"
 let node = v(xdut.xlpf.sk3)
 set sk3 = "$&node"
 
+* Run the pieces at the harmonic mean of the IF envelope over the record, 1 without a fade.
+* The averaging nodes' 66 us RC holds the outputs' mean over the 36 kHz fade, and the outputs'
+* mean difference from the offset that the loop holds goes nearly as 1/amplitude. Under
+* mismatch, pieces at the full amplitude left the nodes 0.85 mV off the faded root at ss_cold,
+* and pieces at this level put them within 0.2 mV of it at ss_cold and ff_hot.
+let fade = @venvelope[pwl]
+let points = length(fade) / 2
+let duration = 0
+let inverse = 0
+let index = 1
+while index < points
+  let span = fade[2 * index] - fade[2 * index - 2]
+  let duration = duration + span
+  let inverse = inverse + span * (1 / fade[2 * index - 1] + 1 / fade[2 * index + 1]) / 2
+  let index = index + 1
+end
+let level = 0
+if inverse > 0
+  let level = duration / inverse
+end
+if level > 0 and level <= 1
+  echo "settling pieces at $&level of the IF amplitude"
+else
+  echo "error: the IF envelope gives no level in 0 to 1 for the settling pieces"
+end
+alterparam carrier_level = $&level
+
 * Settle the slow nodes with 7 us pieces of unmodulated IF. Each piece starts like the
-* pattern run, from the operating point with the slow nodes at a guess, and reads the means
-* over its last three IF periods, after the filter has forgotten the start: at ss_cold it
-* still moves demod by 7 mV at 4.5 us.
+* pattern run, from the operating point with the slow nodes at a guess. It reads the filter's
+* means over its last three IF periods, after the filter has forgotten the start (at ss_cold
+* it still moves demod by 7 mV at 4.5 us), and the limiter's over its last seven. Three periods
+* read the limiter's residue only to about 0.4 mV at ss_cold, and ten from 2 us cost the 2 mV
+* runs one or two pieces more.
 * The averaging nodes' difference and common mode are solved for zero residue (outputs' mean
-* less nodes' mean) by secant steps, each on its own. The difference starts from a slope of -3.3
+* less nodes' mean) by secant steps, each on its own. The difference starts from a slope of -4.0
 * and the common mode from -1.15, the secants from the start to the root of earlier runs at the
-* three corners and both amplitudes (-1.7 to -4.6 and -1.0 to -1.1). Each slope then takes the
+* three corners and both amplitudes (-2.6 to -5.3 and -1.0 to -1.1). Each slope then takes the
 * secant of its last two pieces, on a step over 0.1 mV, because smaller steps read the residue's
 * variation between pieces. Slopes outside -8 to -1 and -2 to -0.5 are not taken. The cross
 * terms are left out, because Broyden's rule on them followed that variation and held the
@@ -85,7 +114,7 @@ set sk3 = "$&node"
 * within 1 mV, or after the sixth.
 set piece = 1
 set running = 1
-set j11 = -3.3
+set j11 = -4.0
 set j22 = -1.15
 repeat 6
   if $running = 1
@@ -102,10 +131,10 @@ repeat 6
 * schematic. At ff_hot this moved a piece's mean of demod by 0.5 mV and the one-shot's pulse
 * by 0.04 ns, and the threshold takes the same shift.
   tran 2n 7u 0 10n
-  meas tran m_out avg v(xdut.lim_out) from=5.5u to=7u
-  meas tran m_outn avg v(xdut.xlim.outn) from=5.5u to=7u
-  meas tran m_avgp avg v(xdut.xlim.avgp) from=5.5u to=7u
-  meas tran m_avgn avg v(xdut.xlim.avgn) from=5.5u to=7u
+  meas tran m_out avg v(xdut.lim_out) from=3.5u to=7u
+  meas tran m_outn avg v(xdut.xlim.outn) from=3.5u to=7u
+  meas tran m_avgp avg v(xdut.xlim.avgp) from=3.5u to=7u
+  meas tran m_avgn avg v(xdut.xlim.avgn) from=3.5u to=7u
   meas tran m_demod avg v(xdut.demod) from=5.5u to=7u
   meas tran m_sk1 avg v(xdut.xlpf.sk1) from=5.5u to=7u
   meas tran m_sk2 avg v(xdut.xlpf.sk2) from=5.5u to=7u
@@ -188,6 +217,7 @@ alterparam thr0 = $thr
 alterparam sk1_0 = $sk1
 alterparam sk2_0 = $sk2
 alterparam sk3_0 = $sk3
+alterparam carrier_level = 1
 alterparam modulate = 1
 reset
 save v(DATA) phase xdut.demod xdut.xslc.thr xdut.lim_out xdut.xlim.outn xdut.xlim.avgp xdut.xlim.avgn i(vdd)
@@ -314,4 +344,5 @@ if missing = 0
 end
 
 wrdata data.txt v(DATA)
+wrdata wave.txt v(xdut.demod) v(xdut.xslc.thr) v(DATA)
 .endc

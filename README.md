@@ -182,22 +182,31 @@ threshold generator.
 
 ## Using the IP
 
-You need ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), tclsh with
-tcllib, and `signoff`, the sign-off command that judges every row. Only a run whose last line is
-SIGNOFF PASS is signed off. While the open items in `signoff/pending` stand, the run ends SIGNOFF
-OPEN.
+On a fresh machine two commands do all the set-up and the work, as root:
+
+```
+make chain    # the whole chain at tt with 2 mV of IF: sent and received bits, bit errors, supply current
+make test     # what CI runs: the build, the Tcl tests, signoff run on every configuration, the pending list
+```
+
+Each installs the Debian packages that it needs (tcl and tcllib, through `make deps`). The
+machine must also hold ngspice, xschem, Magic, Verilator, the sky130A PDK under `$PDK_ROOT`
+(default `/opt/pdk`) and `signoff`, the sign-off command that judges every row. Only a run whose
+last line is SIGNOFF PASS is signed off. While the open items in `signoff/pending` stand, the run
+ends SIGNOFF OPEN.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaf cells into build/cells, writes the GFSK stimuli into build/stim and draws the core |
-| `make chain` | runs the whole chain at tt with 2 mV of IF and prints the sent and received bits, the bit errors and the supply current |
-| `make test` | what CI runs: the build, the Tcl tests, `signoff run` on every configuration in signoff/, then the pending list |
+| `make` | netlists the leaf cells into build/cells, writes the GFSK stimuli into build/stim, draws and extracts the core, and builds the model |
+| `make model` | builds the real-number model into build/model/pohdem_model with Verilator |
 | `make chain-mismatch` | both chain benches with two mismatch seeds at every corner, outside CI |
 | `make chain-long-run` | the chain at ff_hot with a run of ten equal bits, outside CI |
 | `make chain-acquisition` | the chain from silence into 48 bits of IF at every corner, outside CI |
 | `make crossings` | each block's benches once at the crossings of doc/crossings.md, outside CI |
 | `make layout` | draws the one-shot core into build/layout |
 | `make layout-picture` | redraws doc/oneshot_core_layout.png from the layout |
+| `make sensitivity` | the model's bit-error rate against IF amplitude and SNR at every corner, with the limiter's noise from `.noise`, outside CI; writes doc/sensitivity.csv |
+| `make datasheet` | the runs behind the datasheet's plots and the model checks, then redraws doc/plots (installs gnuplot-nox), outside CI |
 
 The stimulus is written by `tools/gfsk.tcl` (GFSK with BT = 0.5, 5 us of unmodulated IF, then the
 preamble 1010 and the data 1110 0010, with an optional 50 % fade at 36 kHz). `tools/biterrors.tcl`

@@ -443,3 +443,26 @@ hand must set SPICE_USERINIT_DIR the same way.
 **The core's bg and pb are not ports.** The extracted core is flat, so tools/gatesplit.tcl could
 move the gates on bg or pb but the break could not be reached from a testbench. Its -expose
 option makes the split net a port of the new subcircuit as well.
+
+## Sensitivity and the model's checks
+
+**The limiter's own noise sets the sensitivity at ff_hot.** The limiter's input-referred noise
+from `.noise` is 19.6, 15.9 and 23.1 nV/√Hz at 2 MHz with the 1 kohm source (tt, ss_cold,
+ff_hot), over noise bandwidths of 20, 9.5 and 30 MHz, because its gain at 2 MHz falls from 14179
+at ss_cold to 5002 at ff_hot. With that noise the model's bit-error rate at 2 mV and ff_hot was
+3.2e-3 (32 errors in 10000 bits), all of them extra DATA transitions in the nine-bit runs of
+PRBS-9, where the fast threshold mean (60.8 us) brings demod within about 1 mV of the threshold.
+No row of the specification covers this, because the transistor runs are noiseless. It is
+recorded in the datasheet as an estimate, and the SNR sweep runs at 6 mV, where the IP's own
+noise lies about 10 dB lower, because at 2 mV it set a floor above 1e-3 at ff_hot.
+
+**`.noise` stopped with "no data saved".** The noise deck had a `save` line for two nodes, and
+ngspice's noise analysis then found no vector to write. The deck saves nothing.
+
+**The model decides 0.6 to 0.7 us earlier than the transistors.** On the 12-bit pattern at 2 mV
+its median DATA latency is 1.49, 1.59 and 1.02 us against 2.08, 2.17 and 1.74 us on the
+transistors (tt, ss_cold, ff_hot), with overdrive within 2.3 mV. The model's slicer has no delay
+of its own. The Allstot comparator, at a few millivolts of overdrive and 6 uA, is the likely
+cause, which no bench has measured yet.
+Bit errors are sampled at bit centre plus 1.2 us, so neither is near a wrong sample, but the
+model's latency must not be read as the IP's.

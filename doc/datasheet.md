@@ -1,0 +1,249 @@
+# Pohdem GFSK demodulator
+
+Pohdem recovers 120 kbps GFSK data at ±100 kHz deviation from the single-ended 2 MHz IF of a
+433 MHz receiver. It works down to 2 mV peak of IF at 1.62 to 1.98 V and -40 to 85 C, draws
+about 225 uA at 1.8 V, and needs no clock and no quadrature channel. It is built on SKY130 from
+the kit's devices alone.
+
+The IP counts zero crossings. A limiter squares the IF, a frequency doubler turns each edge into
+a trigger, and a one-shot turns each trigger into a pulse of fixed width τ. The filter's input,
+pulse_b, is low during each pulse, so the mean of the filter's output (demod) is
+
+    demod = (1 - 2 f τ) VDD
+
+and falls by 2 τ VDD per hertz of IF, 36 mV per 100 kHz for τ = 100 ns at 1.8 V. A third-order
+Sallen-Key filter at 400 kHz takes the mean, and an Allstot hysteresis comparator slices demod
+against its own RC mean, so DATA is 1 for an IF above the carrier.
+
+The pulse width sets the detector gain, so the one-shot is temperature compensated. An
+Oguey-Aebischer current, which rises by about 0.15 %/K, charges 1.0 pF of MIM capacitor up to a
+threshold near 0.87 V that rises with it. The threshold is a Banba-style sum of a pnp VEB and the
+ΔVEB of a 1:8 pnp pair. Three static trim pins set the charging current in eight steps.
+
+```
+           1 kohm source
+IF_IN ──►[LIM]── lim_out ──►[DBL]── trig ──►[ONE-SHOT CORE]── pulse_b ──►[LPF]── demod ──►[SLC]──► DATA
+           ▲  │                              reference, threshold,         400 kHz       ▲  │
+           └──┘ offset loop (RC mean)        ramp, latch, trim DAC                       └──┘ RC mean (threshold)
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | 1.62 V to 1.98 V |
+| VSS | ground | |
+| IF_IN | analog in | 2 MHz IF, 2 mV peak and up, capacitively coupled on chip so that any DC level is accepted; characterised from a 1 kohm source |
+| TRIM2, TRIM1, TRIM0 | static CMOS in | charging current I = Iu·(8 + code), code 0 to 7; 011 is the untrimmed default |
+| DATA | CMOS out | 1 for an IF above the carrier; characterised with a sky130_fd_sc_hd__inv_2 load |
+
+## Using the IP
+
+Drive IF_IN from the IF filter through about 1 kohm. The input is AC coupled on chip, and the
+limiter nulls its own offset through an RC mean of its outputs, so no external bias is needed.
+Hold the trim pins at the code of the trim table below, or at 011 untrimmed. DATA is a rail to
+rail CMOS output for one standard-cell input.
+
+The slicer's threshold is the RC mean of demod, so the IP needs a preamble before it decides
+right after the IF is turned on (Acquisition after silence). Inside a packet the threshold
+follows slow offsets of the carrier, such as ±20 kHz, and holds through runs of equal bits
+(Runs of equal bits).
+
+## Electrical characteristics
+
+ELECTRICAL
+
+## Supply current by block
+
+| block | current at tt | from |
+|---|---|---|
+| limiter (LIM) | 85 to 95 uA | limiter_duty, 20 seeds, schematic |
+| doubler (DBL) | 3.0 to 3.2 uA | limiter_duty, 20 seeds, schematic |
+| one-shot core with reference and threshold | about 81 uA | oneshot_drift less the filter, doubler and slicer that it drives, extracted core |
+| filter (LPF) | 45 uA | lpf_range, schematic |
+| slicer (SLC) | 6 uA | slicer_hyst, schematic |
+| whole chain, 2 mV pattern | 224.5 uA | chain_2mv, extracted core |
+
+The block figures are from the CI run of commit 8856ca6 on 2026-12-23 (README, Results), at tt.
+
+## Pulse width and trim
+
+The untrimmed pulse (TRIM = 011) stays within 3 % of its 27 C, 1.8 V value over the whole supply
+and temperature range at each process corner.
+
+![Pulse width against temperature](plots/pulse_width.png)
+
+The trim table gives the pulse width at every code, nominal (no mismatch), at each corner's own
+supply and temperature, from one run of the trim_search bench a corner (`signoff sim
+signoff/pohdem.toml trim_search --corner X --samples 0`, 2026-12-24, extracted core). The
+comparator and latch delay of about 12 ns does not scale with the code, so the steps are uneven.
+
+| code | tt (1.8 V, 27 C) | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 85 C) |
+|---|---|---|---|
+| 000 | 132.55 ns | 148.72 ns | 114.22 ns |
+| 001 | 119.36 ns | 133.95 ns | 103.44 ns |
+| 010 | 108.75 ns | 122.04 ns | 94.59 ns |
+| 011 (default) | 100.01 ns | 112.25 ns | 87.32 ns |
+| 100 | 92.66 ns | 104.20 ns | 80.71 ns |
+| 101 | 86.53 ns | 97.27 ns | 75.68 ns |
+| 110 | 81.18 ns | 91.27 ns | 71.23 ns |
+| 111 | 76.57 ns | 86.07 ns | 67.37 ns |
+| best code, its error | 011, +0.01 % | 101, -2.73 % | 001, +3.45 % |
+
+To trim a part, measure its pulse width (or the mean of demod at a known IF) at code 011 and
+choose the code nearest 100 ns. With 20 fixed mismatch seeds at each corner the trimmed width
+stays within 4.6 % of 100 ns (row trim_error; worst samples +2.9, -3.4 and +4.6 % at tt, ss_cold and ff_hot in `signoff sim signoff/pohdem.toml trim_search --corner X`, 2026-12-24, extracted core).
+
+## Discriminator and model
+
+The discriminator gain is taken from the mean of demod at 1.9 and 2.1 MHz of unmodulated IF at
+10 mV, (demod(1.9) - demod(2.1)) / 2, in mV per 100 kHz. The real-number SystemVerilog model
+(model/, built by Verilator) takes the pulse width, trigger width, limiter delay, filter corner,
+hysteresis and threshold time constant from transistor runs at the same corner, and carries the
+records too long for the transistors. The model bench (`signoff sim signoff/pohdem.toml model
+--corner X`, 2026-12-24) gave:
+
+| figure | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|
+| pulse width | 100.02 ns | 112.24 ns | 87.31 ns | extracted core |
+| trigger width | 24.3 ns | 30.5 ns | 19.3 ns | schematic doubler, extracted core |
+| limiter delay | 17.8 ns | 21.1 ns | 14.9 ns | schematic |
+| filter corner | 400.6 kHz | 335.3 kHz | 492.8 kHz | schematic |
+| hysteresis | 14.9 mV | 13.5 mV | 12.0 mV | schematic |
+| threshold time constant (63 %) | 75.0 us | 89.6 us | 60.8 us | schematic |
+| gain, transistors | 35.94 mV | 36.29 mV | 34.54 mV | extracted core |
+| gain, model | 36.01 mV | 36.37 mV | 34.58 mV | model |
+| model against transistors | +0.20 % | +0.21 % | +0.10 % | model |
+| 2000-bit PRBS-9, +20 and -20 kHz offset | 0 and 0 errors | 0 and 0 errors | 0 and 0 errors | model |
+
+The gain scales with the supply, so it is 34.5 mV at ff_hot's 1.98 V with its 87 ns pulse. Over
+1.85 to 2.15 MHz at tt the model lies 1.1 to 1.3 mV above the transistors' mean with the same
+slope (`make datasheet`, transfer bench at 13 frequencies, 2026-12-24).
+
+On the 12-bit pattern at 2 mV the model and the transistors agree on the eye but not on the
+latency, because the model's slicer has no delay of its own (`make datasheet`, 2026-12-24;
+transistors from `signoff sim signoff/pohdem.toml chain_2mv`, extracted core):
+
+| corner | bit errors, transistors and model | DATA latency, transistors | DATA latency, model | overdrive, transistors | overdrive, model |
+|---|---|---|---|---|---|
+| tt | 0 and 0 | 2.08 us | 1.49 us | 29.9 mV | 31.3 mV |
+| ss_cold | 0 and 0 | 2.17 us | 1.59 us | 29.0 mV | 31.3 mV |
+| ff_hot | 0 and 0 | 1.74 us | 1.02 us | 30.5 mV | 30.9 mV |
+
+![Discriminator transfer](plots/transfer.png)
+
+![Filter response](plots/filter.png)
+
+![Chain waveform at 2 mV](plots/chain_wave.png)
+
+## Sensitivity
+
+ngspice's transient is noiseless, so the sensitivity is an estimate. The limiter's
+input-referred noise is taken from `.noise` with the 1 kohm source (the limiter at rest, its
+comparator linear), and the model adds that noise, seeded, over the limiter's noise bandwidth.
+The poly resistors carry 13 to 17 % of the output noise power.
+
+| corner | input noise at 2 MHz | noise bandwidth |
+|---|---|---|
+| tt | 19.6 nV/√Hz | 20.1 MHz |
+| ss_cold | 15.9 nV/√Hz | 9.5 MHz |
+| ff_hot | 23.1 nV/√Hz | 30.1 MHz |
+
+The table gives the IF amplitude and the signal-to-noise ratio for a bit-error rate of 1e-3,
+each interpolated between the two measured points that bracket it, with the errors and bits
+behind each point (`make sensitivity`, 2026-12-24, estimate from `.noise` and the model,
+2000-bit PRBS-9 records with fixed seeds, doc/sensitivity.csv). The SNR is taken in a 300 kHz
+noise bandwidth about 2 MHz ahead of the IP, at 6 mV of IF, on top of the limiter's own noise.
+
+| corner | fade | amplitude for 1e-3 | points (errors/bits) | SNR for 1e-3 | points (errors/bits) |
+|---|---|---|---|---|---|
+| tt | none | 0.89 mV | 0.888 mV 20/20000, 1.0 mV 4/10000 | 13.9 dB | 13.3 dB 32/12000, 14.0 dB 8/10000 |
+| tt | 50 % at 36 kHz | 1.34 mV | 1.25 mV 30/14000, 1.4 mV 6/10000 | 17.7 dB | 17.3 dB 34/20000, 18.0 dB 6/10000 |
+| ss_cold | none | 0.34 mV | 0.313 mV 31/14000, 0.35 mV 6/10000 | 13.7 dB | 13.3 dB 30/16000, 14.0 dB 6/10000 |
+| ss_cold | 50 % at 36 kHz | 0.61 mV | 0.559 mV 34/16000, 0.626 mV 15/20000 | 17.7 dB | 17.3 dB 26/20000, 18.0 dB 8/10000 |
+| ff_hot | none | 2.31 mV | 2.29 mV 22/20000, 2.62 mV 6/20000 | 16.8 dB | 16.7 dB 24/20000, 17.3 dB 9/20000 |
+| ff_hot | 50 % at 36 kHz | 4.0 mV | 4.0 mV 10/10000, 4.58 mV 4/20000 | 21.6 dB | 21.3 dB 22/20000, 22.7 dB 14/20000 |
+
+Note that at ff_hot the estimate for 1e-3 lies above 2 mV. There the limiter has its least gain
+and most noise, and the fast threshold mean brings demod within about 1 mV of the threshold at
+the end of nine equal bits, so its errors are extra DATA transitions in long runs. At 2 mV and
+ff_hot the estimated rate is 3.2e-3. Plan the receiver's gain ahead of the IP for at least
+2.5 mV peak (4.6 mV with a 50 % fade) if it must work at 85 C and the fast corner.
+
+![Bit-error rate against amplitude](plots/ber_amplitude.png)
+
+![Bit-error rate against SNR](plots/ber_snr.png)
+
+The model's noise was checked once against the transistors: the 2 mV chain at tt with a seeded
+noise of 15 dB SNR in 300 kHz, and the same record through the model. The rms of demod's
+deviation from the run without noise, over the pattern, was 5.45 mV on the transistors (extracted
+core) and 6.15 mV in the model (mean of five seeds, 5.40 to 6.65 mV), a ratio of 1.13, within the
+20 % that the check allows (`make datasheet`, 2026-12-24).
+
+## Acquisition after silence
+
+Without IF, demod idles near VDD, and the threshold mean must travel from there to the level of
+demod with IF, with a main pole of 61 to 89 us over the corners. From the start of the IF after
+6 us of silence, the first bit after which every bit was right came at these times (`make
+chain-acquisition`, 2026-12-23, extracted core, 2 mV pattern repeated four times):
+
+| corner | acquisition time | bits received right after it, of the run |
+|---|---|---|
+| tt | 233 us | 20 |
+| ss_cold | 392 us | 1 |
+| ff_hot | 167 us | 28 |
+
+A receiver must therefore send at least 400 us of preamble (48 bits at 120 kbps) after it
+turns the IF on. At ss_cold the run ended 14 us after acquisition, so that figure rests on one
+bit, and the row acquisition_pattern (the whole 12-bit pattern after acquisition) is listed as
+missed there. A fast-acquisition mode is planned.
+
+## Runs of equal bits
+
+The threshold is an RC mean of demod, so a long run of equal bits pulls it toward the run's
+level and shrinks the eye. The model received runs of 4 to 20 equal bits, each between
+alternating bits, at 2 mV without noise (`make datasheet`, 2026-12-24, model):
+
+| corner | longest run received error-free | eye margin at that run | eye margin at 9 bits |
+|---|---|---|---|
+| tt | 13 bits | +0.64 mV | 5.2 mV |
+| ss_cold | 15 bits | +0.24 mV | 6.9 mV |
+| ff_hot | 17 bits | +0.25 mV | 6.1 mV |
+
+The eye margin is the least overdrive less half the hysteresis. Errors start at exactly the run
+where it turns negative. On the transistors, chain_long_run (ten zeros inside 1010 0000 0000
+0101) at ff_hot received every bit with 10.8 mV of overdrive against 6.0 mV of half the
+hysteresis (`signoff sim crossings/crossings.toml chain_long_run --corner ff_hot`, 2026-12-23,
+extracted core), and the model gave 11.9 mV on the same record. Keep runs of equal bits to 12
+or fewer, as a whitened or PRBS-like payload does.
+
+## Layout
+
+The one-shot core, with its reference, threshold generator, pnp array, ramp capacitor, comparator,
+latch and trim DAC, is drawn in Magic and measures 174.3 um by 285.0 um (49,676 um², from
+`signoff run signoff/oneshot_core.toml`). Its DRC is clean in KLayout and Magic and its LVS
+matches in netgen. The other blocks are not drawn yet.
+
+![Layout of the one-shot core](oneshot_core_layout.png)
+
+## Changes from the published design
+
+Pohdem ports "A 2 MHz GFSK Integrated Demodulator" (Vo Tuan Nam, Doan Duy and Ho Quang Tay,
+ICDREC, Vietnam National University Ho Chi Minh City) from a 130 nm process at 3.3 V to SKY130 at
+1.8 V. The published design draws 4.5 mA at 3.3 V in 0.687 mm² (its Section IV).
+
+| part | published design | Pohdem | reason |
+|---|---|---|---|
+| supply | 3.3 V | 1.62 to 1.98 V | the IP's supply. At 1.62 V and -40 C a plain pfet_01v8 leaves no room for a mirror and a pair, so mirrors and loads use pfet_01v8_lvt and every input pair sits in an NMOS-lvt or PMOS-lvt window |
+| filter drive | the one-shot's pulses | pulse_b, the inverted pulse | demod then sits at 0.39 to 0.72 of VDD, inside the NMOS-lvt windows of the filter and slicer; the slicer takes up the sign |
+| one-shot threshold | a reference of -1.88 mV/K from a bandgap and an LDO (Section III.C) | a Banba-style sum of a pnp VEB and a ΔVEB current in one resistor, near 0.87 V, rising with the charging current | 1.8 V leaves no headroom for a bandgap with an LDO; the summed threshold works from a 1.62 V supply |
+| charging current | 62 uA from an Oguey-Aebischer source | 10 uA at code 011 from an Oguey-Aebischer source, with a 3-bit DAC | a smaller capacitor and current save supply current, and the DAC removes the process spread of the width |
+| capacitors | the published process's | cap_mim_m3_1 | the kit's capacitor; the ramp uses 1.0 pF, and the filter and threshold mean use MIM arrays |
+| resistors | the published process's | res_high_po_0p35 units | the kit's resistor. res_xhigh_po loses its temperature coefficient in ngspice and can give a false operating point, and ratioed resistors are built from equal units because each segment carries contact resistance |
+| limiter | a comparator whose RC mean sets its threshold | a chain of gain stages and a comparator, whose averaged outputs drive a small correction pair in the first stage | feeding the mean back through the input resistors left 13 to 45 degrees of phase margin at rest |
+| adaptive threshold | an RC mean | three RC sections with a 65 us main pole | a single section followed the first half of a bit by 2.2 mV at ff_hot |
+
+## Logic
+
+Pohdem has no clocked logic. The trim pins are static, so the IP has no logic testbench, no
+Icarus reset test and no OpenROAD flow.
