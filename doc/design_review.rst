@@ -191,14 +191,15 @@ failing case, its severity, what was done about it and the test or run that now 
      - LVS of the drawn core (signoff/oneshot_core.toml); limiter_loop at 500 mV
    * - U1
      - With the fade and mismatch seed 2 at ss_cold, the limiter's averaging nodes started the
-       pattern 1.06 mV from their settled difference, outside the ±1 mV of
-       chain_faded_avg_settled, whose CI run has no mismatch.
+       pattern 1.06 mV from their settled difference (1.18 mV on the netlist without dummies),
+       outside the ±1 mV of chain_faded_avg_settled, whose CI run has no mismatch.
      - minor
-     - None yet. The settling pieces' residue varies by about 0.3 mV from piece to piece at
-       ss_cold, so the sixth piece stopped at 0.36 mV. The pattern had no bit error and 28.7 mV
-       of overdrive.
-     - make chain-mismatch (6 mV faded at ss_cold and ff_hot, two seeds), listed open in
-       signoff/pending
+     - The settling pieces ran on the full, unfaded carrier, whose root lies 0.85 mV from the
+       faded record's. They now run at the harmonic mean of the record's envelope and read the
+       limiter over seven IF periods. The same seed reads 0.69 mV, and every run at ss_cold and
+       ff_hot lies within 0.48 to 0.69 mV (2026-12-24).
+     - make chain-mismatch (6 mV faded at ss_cold and ff_hot, two seeds), row
+       chain_faded_avg_settled
    * - U2
      - The whole CI run took 38 minutes on 8 cores against the 30 that CI aims at.
      - minor
@@ -240,3 +241,12 @@ failing case, its severity, what was done about it and the test or run that now 
      - None yet. The redraw with tracks assigned by hand and shields beside the ramp, vth and
        the reference's gate node comes with the next drawn blocks.
      - row oneshot_drift_extracted, and the couplings read from the extracted netlist
+   * - W1
+     - At ff_hot with mismatch seed 2, every other one-shot pulse fell from 87.7 to 77.6 ns in
+       some of the chain's settling pieces, after DATA edges during the lead, and raised demod's
+       mean by up to 39 mV. The threshold's seed hunted and the faded pattern run started
+       9.9 mV off (one bit lost in a trial of the settling).
+     - serious under mismatch, no row of the specification
+     - None yet. The cause in the core is not found. The pattern runs do not show the short
+       pulses.
+     - make chain-mismatch (thr_err_mv at ff_hot, seed 2), listed open in signoff/pending

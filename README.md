@@ -20,6 +20,16 @@ in `blocks/pohdem.spice`. The one-shot core is drawn in Magic by `layout/oneshot
 every testbench that instantiates the core simulates its extracted netlist (see Layout). The other
 blocks are not drawn yet and are simulated from their schematics.
 
+A real-number SystemVerilog model of the five signal blocks in `model/`, built by Verilator,
+carries the records that are too long for the transistors. It takes its pulse width, trigger
+width, limiter delay, filter corner, hysteresis and threshold time constant from transistor runs
+at the same corner, and its discriminator gain is held within 10 % of the transistors'. The
+user's guide, with the characteristics, the trim table, the sensitivity estimate and the plots,
+is `doc/datasheet.md`.
+
+Pohdem has no clocked logic. The trim pins are static, so the IP has no logic testbench, no
+Icarus reset test and no OpenROAD flow.
+
 ## Block diagram
 
 ```
@@ -85,7 +95,7 @@ figures under mismatch differ from those of earlier runs by a new draw.
 
 ## Results
 
-Every figure below is from the `.ci/run` of 2026-12-23 on a clean clone of commit 8856ca6
+Every figure below is from the `.ci/run` of 2026-12-24 on a clean clone of commit 5870988
 (`signoff run signoff/pohdem.toml` and `signoff run signoff/oneshot_core.toml`), simulated in
 ngspice 45 on the kit's models. The column "netlist" says which core each bench simulates:
 "extracted" is the one-shot core extracted from its layout by Magic with its wiring
@@ -109,7 +119,8 @@ temperatures or mismatch seeds at that corner. The corners are tt (1.8 V, 27 C),
 | limiter_loop_pm | at least 50 deg | 75.6 deg | 68.1 deg | 80.7 deg | limiter_loop_pm | schematic |
 | ref_startup, -40 and 85 C | at most 20 us | | 8.26 us | 12.16 us | startup | extracted |
 | vth_startup, -40 and 85 C | at most 20 us | | 2.42 us | 1.40 us | startup | extracted |
-| model_gain | ±10 % | not built | not built | not built | model | |
+| model_gain, model against transistors | ±10 % | +0.20 % | +0.21 % | +0.10 % | model | extracted and model |
+| model_prbs_p20k and model_prbs_m20k (stretch), errors in 2000 bits | 0 | 0 and 0 | 0 and 0 | 0 and 0 | model | model |
 
 oneshot_drift_extracted is the row of the drawn core's own configuration, on the same bench. The
 two differ by up to 0.03 percentage points, because the two configurations give ngspice the
@@ -118,10 +129,10 @@ The project holds these rows of its own as well.
 
 | row | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| chain_2mv_threshold | ±2 mV | -1.25 mV | -0.63 mV | -1.40 mV | chain_2mv | extracted |
-| chain_faded_threshold | ±2 mV | -1.27 mV | -0.54 mV | -0.96 mV | chain_6mv_faded | extracted |
-| chain_2mv_avg_settled | ±1 mV | 0.50 mV | 0.56 mV | 0.53 mV | chain_2mv | extracted |
-| chain_faded_avg_settled | ±1 mV | 0.51 mV | 0.48 mV | 0.50 mV | chain_6mv_faded | extracted |
+| chain_2mv_threshold | ±2 mV | -1.25 mV | -0.69 mV | -1.41 mV | chain_2mv | extracted |
+| chain_faded_threshold | ±2 mV | -1.31 mV | -0.54 mV | -1.06 mV | chain_6mv_faded | extracted |
+| chain_2mv_avg_settled | ±1 mV | 0.51 mV | 0.48 mV | 0.55 mV | chain_2mv | extracted |
+| chain_faded_avg_settled | ±1 mV | 0.54 mV | 0.48 mV | 0.62 mV | chain_6mv_faded | extracted |
 | chain_2mv_latency | 0.7 to 2.7 us | 2.08 us | 2.17 us | 1.74 us | chain_2mv | extracted |
 | chain_faded_latency | 0.7 to 2.7 us | 2.08 us | 2.18 us | 1.76 us | chain_6mv_faded | extracted |
 | idle_current, no IF against IF | at most 1.05 | 1.017 | 1.005 | 1.031 | chain_silence | extracted |
@@ -136,6 +147,9 @@ The project holds these rows of its own as well.
 | slicer_input_range, hysteresis at 0.58 V | 10 to 24 mV | 15.3 mV | 13.8 mV | 12.4 mV | slicer_hyst | schematic |
 | slicer_offset, 20 seeds | ±5 mV | -0.99 to 0.98 mV | -1.08 to 1.03 mV | -1.00 to 0.97 mV | slicer_offset | schematic |
 | slicer_hysteresis_mismatch, 20 seeds | 10 to 24 mV | 13.5 to 16.7 mV | 11.9 to 15.6 mV | 11.1 to 13.2 mV | slicer_offset | schematic |
+| trim_error, 20 seeds | ±5 % | -2.06 to +2.93 % | -3.43 to +3.39 % | -4.38 to +4.59 % | trim_search | extracted |
+| vth_pm_extracted | at least 50 deg | 85.5 deg | 90.1 deg | 81.6 deg | vth_pm_extracted | extracted |
+| ref_loop_margin_extracted | at least -14 dB | -11.96 dB | -12.40 dB | -11.73 dB | ref_loop_extracted | extracted |
 | ref_startup_mismatch, 10 seeds | at most 20 us | | 8.35 us | 12.74 us | startup | extracted |
 | vth_startup_mismatch, 10 seeds | at most 20 us | | 2.51 us | 1.43 us | startup | extracted |
 
@@ -159,26 +173,28 @@ threshold mean reaches 63 % of a step in 75.2, 88.9 and 61.0 us (slicer_hyst, ta
 ### Chain runs with mismatch
 
 The chain rows run without mismatch in CI. `make chain-mismatch` runs both chain benches with two
-fixed mismatch seeds at each corner, outside CI. Its 6 mV faded bench at ss_cold and ff_hot,
-run on 2026-12-23 (`signoff sim crossings/crossings.toml chain_6mv_faded --corner ss_cold,ff_hot
---samples 2`, extracted core with its shorted dummies still in the netlist, and so another draw
-of mismatch than CI's netlist gives), gave these figures for seeds 1 and 2.
+fixed mismatch seeds at each corner, outside CI. Its 6 mV faded bench at ss_cold and ff_hot, run
+on 2026-12-24 with the chain testbench of this commit (`signoff sim crossings/crossings.toml
+chain_6mv_faded --corner ss_cold,ff_hot --samples 2`, extracted core), gave these figures for
+seeds 1 and 2.
 
 | figure | limit | ss_cold | ff_hot |
 |---|---|---|---|
 | bit errors | 0 | 0, 0 | 0, 0 |
-| latency | 0.7 to 2.7 us | 2.16, 2.22 us | 1.69, 1.70 us |
-| thr_err_mv | ±2 mV | -1.09, -0.70 mV | -1.09, -1.22 mV |
-| avg_err_mv | ±1 mV | -0.06, -1.06 mV (missed) | 0.25, 0.02 mV |
-| supply current | | 191.3, 204.2 uA | 250.1, 260.9 uA |
+| latency | 0.7 to 2.7 us | 2.22, 2.15 us | 1.73, 1.48 us |
+| thr_err_mv | ±2 mV | -0.42, -0.66 mV | -1.10, +9.92 mV (missed) |
+| avg_err_mv | ±1 mV | 0.54, 0.69 mV | 0.66, 0.69 mV |
+| supply current | | 197.7, 199.1 uA | 255.6, 257.0 uA |
 
-The miss of avg_err_mv at ss_cold with seed 2 most likely comes from the settling pieces, whose
-residue varies by about 0.3 mV from one piece to the next at ss_cold, so that they stopped after
-the sixth at 0.36 mV. The bits are unaffected, with 28.7 mV of overdrive. The 2 mV bench and the tt corner
-were not run with mismatch. The spread of the pulse width under mismatch, which moves demod, is
-held by the row oneshot_spread. Before the matched units of the core it came mostly from the
-reference current (MN1's offset on a small VX and the small PB mirror units), and less from the
-threshold generator.
+Before this commit the settling pieces ran on the full, unfaded carrier, and avg_err_mv read
+-1.18 mV at ss_cold with seed 2. The faded record's averaging nodes settle 0.85 mV away from the
+carrier's under that mismatch, so the pieces now run at the harmonic mean of the record's
+envelope (doc/design-notes.md, Chain settling under mismatch). At ff_hot with seed 2, every other
+one-shot pulse fell from 87.7 to 77.6 ns in some settling pieces after DATA edges in the lead,
+and the threshold's seed hunted until the sixth piece stopped it 13 mV off. The cause in the core
+is not found, and the item stands open. The 2 mV bench and the tt corner were not run with
+mismatch. The spread of the pulse width under mismatch, which moves demod, is held by the row
+oneshot_spread.
 
 ## Using the IP
 
@@ -216,17 +232,18 @@ prints the median latency of the DATA edges against the pattern's.
 
 ## Open items
 
-The real-number model, its planted fault, the trim search and the datasheet are not built yet.
-acquisition_pattern is missed at ss_cold, where only the last bit of the 48 is received after
-acquisition, and chain_faded_avg_settled was missed once under mismatch outside CI (Chain runs
-with mismatch). They stand in `signoff/pending` with their reasons, which CI prints.
+Two items stand in `signoff/pending` with their reasons, which CI prints, and both lie outside
+CI. acquisition_pattern is missed at ss_cold, where only the last bit of the 48 is received after
+acquisition. With mismatch seed 2 at ff_hot, the faded chain's threshold started the pattern
+9.9 mV off its mean (Chain runs with mismatch), because the one-shot shortened every other pulse
+in some settling pieces for a cause not yet found.
 
-`make test` took 15 minutes 21 seconds on a clean clone of 8856ca6 on an 8-core machine (`time`,
-107 CPU-minutes), within the 30 that CI aims at. The six chain runs took 7 to 7.5 minutes each
-and limiter_duty's 60 mismatch samples 31 CPU-minutes. The speed of such a machine varies from
-day to day. On the same machine that day, the commit before the last changes to the benches
-(76450d9) took 18 minutes 43 seconds, where bdd5fea, which runs the same benches, had taken
-38 minutes on an earlier day.
+`make test` took 27 minutes 51 seconds on a clean clone of 5870988 on an 8-core machine (`time`,
+184 CPU-minutes), within the 30 that CI aims at, with another simulation sharing the machine for
+its first minutes. The trim search's 60 mismatch samples cost about 27 CPU-minutes and the model
+bench about 2 minutes a corner on one core. `signoff run --release` ended SIGNOFF PASS for
+oneshot_core (2026-12-24, 4 minutes 29 seconds). The CI run of 8856ca6, before the model, the trim search and the
+extracted loop benches, took 15 minutes 21 seconds on an earlier day.
 
 ## Background
 

@@ -51,7 +51,45 @@ follows slow offsets of the carrier, such as ±20 kHz, and holds through runs of
 
 ## Electrical characteristics
 
-ELECTRICAL
+Every figure below is from the CI run of commit 5870988 on 2026-12-24 (`signoff run
+signoff/pohdem.toml`, ngspice 45 on the kit's models), unless its source says otherwise. The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
+85 C, low R and C). A range is the worst over the row's supplies, temperatures or mismatch
+seeds at that corner. "Extracted" means the bench simulates the one-shot core extracted from its
+layout, the other blocks on their schematics; "schematic" means the bench holds no core.
+
+| characteristic | condition | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| bit errors, 12-bit pattern | 2 mV peak IF | 0 | 0 | 0 | 0 | extracted |
+| bit errors, 12-bit pattern | 6 mV peak, 50 % fade at 36 kHz | 0 | 0 | 0 | 0 | extracted |
+| supply current | 2 mV pattern | at most 650 uA | 224.5 uA | 198.5 uA | 257.8 uA | extracted |
+| idle current against current with IF | no IF | at most 1.05 | 1.017 | 1.005 | 1.031 | extracted |
+| DATA latency after a bit boundary | 2 mV, median | 0.7 to 2.7 us | 2.08 us | 2.17 us | 1.74 us | extracted |
+| pulse width, untrimmed | 1.8 V, 27 C | | 100.0 ns | 112.2 ns | 89.0 ns | extracted |
+| pulse width drift, untrimmed | 1.62 to 1.98 V, -40 to 85 C | ±10 % | -2.11 to +1.08 % | -2.77 to +1.37 % | -1.85 to +0.87 % | extracted |
+| pulse width, untrimmed, 20 mismatch seeds | corner's own supply and temperature | 73 to 137 ns | 97.9 to 102.9 ns | 109.2 to 116.8 ns | 85.8 to 89.2 ns | extracted |
+| trimmed width error, 20 mismatch seeds | code nearest 100 ns | ±5 % | -2.06 to +2.93 % | -3.43 to +3.39 % | -4.38 to +4.59 % | extracted |
+| discriminator gain, transistors | 1.9 and 2.1 MHz, 10 mV | | 35.9 mV/100 kHz | 36.3 mV/100 kHz | 34.5 mV/100 kHz | extracted |
+| discriminator gain, model against transistors | | ±10 % | +0.20 % | +0.21 % | +0.10 % | model |
+| 2000-bit PRBS-9, ±20 kHz IF offset | 2 mV, no noise | 0 errors | 0 | 0 | 0 | model |
+| limiter duty cycle, 20 mismatch seeds | 6 mV, 2 MHz | 45 to 55 % | 48.45 to 50.71 % | 47.82 to 50.53 % | 48.87 to 50.82 % | schematic |
+| limiter duty settling | 2 to 500 mV | at most 5 us | 1.02 us | 0.53 us | 1.02 us | schematic |
+| filter corner | | | 400.5 kHz | 335.3 kHz | 492.8 kHz | schematic |
+| filter op-amp phase margin | in its network | at least 50 deg | 66.5 deg | 70.6 deg | 64.0 deg | schematic |
+| threshold op-amp phase margin | in its loop | at least 50 deg | 85.5 deg | 90.1 deg | 81.6 deg | extracted |
+| limiter offset loop phase margin | at rest | at least 50 deg | 75.6 deg | 68.1 deg | 80.7 deg | schematic |
+| limiter common-mode loop phase margin | at rest | at least 50 deg | 96.4 deg | 97.0 deg | 97.0 deg | schematic |
+| reference loop, least return difference | 1 Hz to 1 GHz | at least -14 dB | -11.96 dB | -12.40 dB | -11.73 dB | extracted |
+| reference start-up, 10 mismatch seeds | 1 us and 1 ms ramps, -40 and 85 C | at most 20 us | | 8.35 us | 12.74 us | extracted |
+| threshold start-up, 10 mismatch seeds | 1 us and 1 ms ramps, -40 and 85 C | at most 20 us | | 2.51 us | 1.43 us | extracted |
+| slicer hysteresis, in total | threshold at 0.6 VDD | 10 to 24 mV | 14.9 mV | 13.5 mV | 12.0 mV | schematic |
+| slicer hysteresis, 20 mismatch seeds | | 10 to 24 mV | 13.5 to 16.7 mV | 11.9 to 15.6 mV | 11.1 to 13.2 mV | schematic |
+| slicer offset, 20 mismatch seeds | | ±5 mV | -0.99 to 0.98 mV | -1.08 to 1.03 mV | -1.00 to 0.97 mV | schematic |
+| threshold mean, 63 % of a step | | | 75.0 us | 89.6 us | 60.8 us | schematic |
+
+The pulse widths at 1.8 V and 27 C come from the drift bench at each process corner. The
+threshold time constants come from the model bench, whose slicer starts at DATA 0. The full list
+of rows, with the project's own, is in the README (Results).
 
 ## Supply current by block
 
@@ -92,7 +130,7 @@ comparator and latch delay of about 12 ns does not scale with the code, so the s
 
 To trim a part, measure its pulse width (or the mean of demod at a known IF) at code 011 and
 choose the code nearest 100 ns. With 20 fixed mismatch seeds at each corner the trimmed width
-stays within 4.6 % of 100 ns (row trim_error; worst samples +2.9, -3.4 and +4.6 % at tt, ss_cold and ff_hot in `signoff sim signoff/pohdem.toml trim_search --corner X`, 2026-12-24, extracted core).
+stays within 4.6 % of 100 ns (row trim_error, Electrical characteristics).
 
 ## Discriminator and model
 

@@ -466,3 +466,36 @@ of its own. The Allstot comparator, at a few millivolts of overdrive and 6 uA, i
 cause, which no bench has measured yet.
 Bit errors are sampled at bit centre plus 1.2 us, so neither is near a wrong sample, but the
 model's latency must not be read as the IP's.
+
+## Chain settling under mismatch
+
+**The fade moved the averaging nodes' settled value.** With the fade and mismatch seed 2 at
+ss_cold, avg_err_mv read -1.18 mV (`signoff sim crossings/crossings.toml chain_6mv_faded
+--corner ss_cold,ff_hot --samples 2`, 2026-12-24, extracted core), although the settling pieces
+had stopped on their 0.1 mV bound after three pieces. Split into its parts, the pattern run gave
++0.06 mV with the carrier alone, +0.51 mV with the data, and -1.62 mV with the fade alone. The
+averaging nodes' 66 us RC holds the outputs' mean over the 36 kHz fade, and with a mismatch
+offset of 15.8 mV held by the loop, the outputs' mean moves nearly as 1/amplitude, so the faded
+record's root lay 0.85 mV from the full carrier's. The pieces now run at the time-weighted
+harmonic mean of the record's own envelope (0.7015 with the fade, 1 without), which lands within
+0.2 mV of the faded root. The same seed then read 0.69 mV.
+
+**Three IF periods read the limiter's residue only to about 0.4 mV at ss_cold.** With the level
+above alone, the same guess read +0.42 and -0.007 mV in two pieces, and the nominal run at
+ss_cold took six pieces. Ten periods from 2 us settled the faded runs but cost the 2 mV runs one
+or two more pieces, and at ff_hot a run ended on the six-piece cap. The limiter's means are now
+read over seven periods (3.5 to 7 us) with a first slope of -4.0, and CI's six nominal chain
+runs take 22 pieces against 20.
+
+**At ff_hot with mismatch seed 2 the one-shot shortens every other pulse in some pieces.** After
+the slicer's DATA edges during the lead, every other pulse fell from 87.7 to 77.6 ns, on the
+pulse after the shorter of the alternating 243 and 257 ns trigger intervals, and raised demod's
+mean by up to 39 mV. The threshold's seed then hunted from piece to piece (-23, +24, -12 and
++13 mV) and stopped on the six-piece cap, and the pattern run read thr_err_mv = +9.9 mV with no
+bit error. In an earlier trial of the settling the same hunt ended 11.6 mV off and cost one bit.
+The pattern runs themselves do not show the short pulses. The cause in the core is not found
+yet, so it stands open in signoff/pending.
+
+**A signoff deck run by hand stopped in BSIM4's checks.** Without signoff's `.spiceinit`
+(ng_nomodcheck, ngbehavior=hsa), a mismatch sample stopped with "Pclm is not positive". A run by
+hand must set SPICE_USERINIT_DIR to signoff's start-up folder.
