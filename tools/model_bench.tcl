@@ -137,17 +137,12 @@ proc model_bench::counter_result {output} {
     return [dict create sent $sent received $received errors [expr {int($errors)}] wrong $wrong]
 }
 
-# Count a DATA record with tools/biterrors.tcl. A DATA with no edge near the pattern's still
-# has its bits counted, which the counter prints before it stops.
+# Count a DATA record with tools/biterrors.tcl
 proc model_bench::count_bits {stimulus data vdd} {
-    variable root
-    set command [list [info nameofexecutable] [file join $root tools biterrors.tcl] \
-        -stimulus $stimulus -data $data -latency 1.2e-6 -vdd $vdd]
-    set failed [catch {exec {*}$command 2>@1} output]
-    if {$failed && ![string match "*no DATA edge within a bit of any pattern transition*" $output]} {
-        error "the bit counter failed on $data: [modelrun::last_line $output]"
+    if {[catch {modelrun::run_counter $stimulus $data $vdd} result]} {
+        error "the bit counter failed on $data: $result"
     }
-    return [counter_result $output]
+    return [counter_result [lindex $result 1]]
 }
 
 # Tone deck control: demod's mean over whole IF periods, in two halves as well, and the

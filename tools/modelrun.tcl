@@ -107,16 +107,26 @@ proc modelrun::model {binary arguments} {
     return $output
 }
 
-# Count bit errors with the project's counter. A DATA that never switches near a pattern edge
-# still has its bits counted, which that counter prints before it stops.
-proc modelrun::bit_errors {stimulus data vdd} {
+# Run the project's bit counter and return whether it stopped, and its output. A DATA that never
+# switches near a pattern edge still has its bits counted, which the counter prints before it
+# stops. Any other stop is an error carrying the counter's last line.
+proc modelrun::run_counter {stimulus data vdd} {
     variable root
     set command [list [info nameofexecutable] [file join $root tools biterrors.tcl] \
         -stimulus $stimulus -data $data -latency 1.2e-6 -vdd $vdd]
     set failed [catch {exec {*}$command 2>@1} output]
     if {$failed && ![string match "*no DATA edge within a bit of any pattern transition*" $output]} {
-        error "bit counter failed on $data: [last_line $output]"
+        error [last_line $output]
     }
+    return [list $failed $output]
+}
+
+# Count bit errors with the project's counter
+proc modelrun::bit_errors {stimulus data vdd} {
+    if {[catch {run_counter $stimulus $data $vdd} result]} {
+        error "bit counter failed on $data: $result"
+    }
+    lassign $result failed output
     if {![regexp -line {^sent\s+([01]+)$} $output -> sent]} {
         error "bit counter printed no sent bits for $data"
     }
