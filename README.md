@@ -242,7 +242,8 @@ in some settling pieces for a cause not yet found.
 184 CPU-minutes), within the 30 that CI aims at, with another simulation sharing the machine for
 its first minutes. The trim search's 60 mismatch samples cost about 27 CPU-minutes and the model
 bench about 2 minutes a corner on one core. `signoff run --release` ended SIGNOFF PASS for
-oneshot_core (2026-12-24, 4 minutes 29 seconds). The CI run of 8856ca6, before the model, the trim search and the
+oneshot_core (2026-12-24, 4 minutes 29 seconds) and for pohdem (2026-12-24, on the clean clone of
+5870988 after its CI run, 22 minutes 20 seconds). The CI run of 8856ca6, before the model, the trim search and the
 extracted loop benches, took 15 minutes 21 seconds on an earlier day.
 
 ## Background
