@@ -21,6 +21,7 @@ module pohdem_model;
   string data_path;
   string wave_path;
   real fif;
+  real settle_fif;
   real amp;
   real snr_db;
   real noise_bw_hz;
@@ -176,6 +177,8 @@ module pohdem_model;
     fade = switch_plusarg("fade", text, given);
     given = $value$plusargs("fif=%s", text);
     fif = number_plusarg("fif", text, given, NOMINAL_CARRIER, 1e5, 1e8);
+    given = $value$plusargs("settle_fif=%s", text);
+    settle_fif = number_plusarg("settle_fif", text, given, fif, 1e5, 1e8);
     given = $value$plusargs("amp=%s", text);
     amp = number_plusarg("amp", text, given, 0.002, 1e-9, 10.0);
     given = $value$plusargs("snr_db=%s", text);
@@ -193,6 +196,7 @@ module pohdem_model;
     if (tone && stimulus_path != "") $fatal(1, "pohdem_model: give +tone=1 or +stimulus=FILE, not both");
     if (!tone && stimulus_path == "") $fatal(1, "pohdem_model: give +stimulus=FILE or +tone=1");
     if (fade && !tone) $fatal(1, "pohdem_model: +fade=1 goes with +tone=1, a record carries its own fade");
+    if (tone && settle_fif != fif) $fatal(1, "pohdem_model: +settle_fif goes with a record, a tone settles on 2 MHz");
   endtask
 
   // Read the pattern line and the phase and envelope sources that tools/gfsk.tcl writes
@@ -466,7 +470,8 @@ module pohdem_model;
     $display("data_high_fraction = %.6f", 1.0 * high / samples);
   endtask
 
-  // A GFSK record at the carrier fif, the threshold started at its settled value
+  // A GFSK record at the carrier fif, the threshold started at its settled value on the carrier
+  // settle_fif (fif unless given)
   task automatic run_record();
     real t_end = phase_source.times[$];
     real period = 1.0 / rate;
@@ -484,7 +489,7 @@ module pohdem_model;
       eye_measure.levels.push_back(phase_source.at(centre + 50e-9) > phase_source.at(centre - 50e-9));
     end
 
-    settle_chain(fif);
+    settle_chain(settle_fif);
     open_outputs(steps);
     for (int index = 1; index <= steps; index++) begin
       t1 = index * step;

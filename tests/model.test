@@ -107,6 +107,25 @@ test pattern-errors {the 12-bit pattern at 2 mV is received without error} -cons
     list $code [regexp -line {^bit_errors = 0$} $counted]
 } -result {0 1}
 
+# The threshold settles on settle_fif, 2 MHz here, or on the record's own carrier
+test settle-carrier {a record at 2.02 MHz settled at 2 MHz starts its threshold 7.2 mV higher} -constraints built -body {
+    set levels {}
+    foreach arguments [list {+fif=2.02e6 +settle_fif=2e6} {+fif=2.02e6}] {
+        lassign [run_model [list +params=$base +stimulus=$pattern_path {*}$arguments]] code output
+        if {$code || ![regexp {settled for \S+ us on (\S+) MHz, threshold at (\S+) V} $output -> carrier level]} {
+            error "no settled threshold from the model (exit $code):\n$output"
+        }
+        lappend levels $carrier $level
+    }
+    lassign $levels nominal_carrier nominal offset_carrier offset
+    list $nominal_carrier $offset_carrier [within [expr {1e3 * ($nominal - $offset)}] 7.2 0.5]
+} -result {2.0000 2.0200 1}
+
+test settle-carrier-tone {a tone with its own settling carrier fails} -constraints built -body {
+    lassign [run_model [list +params=$base +tone=1 +settle_fif=1.9e6]] code output
+    list $code [string match {*+settle_fif goes with a record*} $output]
+} -result {1 1}
+
 # Slow bits (100 us) and a fixed threshold make the eye known: 2 tau VDD times the deviation,
 # which is 0.881 of 100 kHz at an isolated bit's centre and all of it inside a run of three.
 # The lead of 100 us holds the first bit's whole Gaussian ramp.

@@ -18,9 +18,15 @@ namespace eval model_bench {
     variable tones {1.9e6 2.1e6}
     variable settle_limit_mv 1.0
 
-    # PRBS records: 2000 bits of PRBS-9 with the carrier 20 kHz either side of 2 MHz
+    # PRBS records: 2000 bits of PRBS-9 with the carrier 20 kHz either side of 2 MHz, at 10 mV
+    # without noise and the threshold settled on the offset carrier
     variable prbs_bits 2000
     variable offsets {p20k 2.02e6 m20k 1.98e6}
+
+    # The same records at 2 mV with the limiter's own noise from .noise, the threshold settled
+    # on 2 MHz, so that it must follow the offset. Printed only.
+    variable noisy_amplitude 0.002
+    variable noisy_seed 1
 
     variable param_names {vdd pulse_ns trigger_ns lim_delay_ns fc_khz hyst_mv thr_tau_us}
 }
@@ -236,6 +242,9 @@ proc model_bench::transistors {setup} {
     set filter [simulate $setup filter "filter corner" model_filter.spice {fc_khz}]
     set slicer [simulate $setup slicer "slicer hysteresis and threshold mean" \
         model_slicer.spice {hyst_mv tau_us}]
+    set noise [simulate $setup noise "limiter noise at rest" model_noise.spice {noise_nv noise_bw_mhz}]
+    puts [format "model: limiter noise %.3f nV/rtHz at 2 MHz in %.2f MHz" \
+        [dict get $noise noise_nv] [dict get $noise noise_bw_mhz]]
 
     set demod {}
     set delays {}
@@ -263,16 +272,18 @@ proc model_bench::transistors {setup} {
         trigger_ns [dict get $pulse trigger_ns] lim_delay_ns $delay \
         fc_khz [dict get $filter fc_khz] hyst_mv [dict get $slicer hyst_mv] \
         thr_tau_us [dict get $slicer tau_us]]
-    return [dict create params $params demod $demod gain [gain_mv {*}$demod]]
+    return [dict create params $params demod $demod gain [gain_mv {*}$demod] noise $noise]
 }
 
 # Model runs: the same two tones, then the PRBS records
-proc model_bench::model {setup params_file} {
+proc model_bench::model {setup params_file noisy_file} {
     variable root
     variable tones
     variable amplitude
     variable prbs_bits
     variable offsets
+    variable noisy_amplitude
+    variable noisy_seed
     set binary [file join $root build model pohdem_model]
     set folder [dict get $setup folder]
 
@@ -304,6 +315,14 @@ proc model_bench::model {setup params_file} {
         set count [count_bits $stimulus $data [dict get $setup vdd]]
         dict set result $label [dict merge $count $margins]
     }
+    foreach {label frequency} $offsets {
+        puts "model: PRBS record at [expr {$frequency / 1e6}] MHz, 2 mV with the limiter's noise"
+        set data [file join $folder data_noisy_$label.txt]
+        set output [modelrun::model $binary [list +params=$noisy_file +stimulus=$stimulus \
+            +fif=$frequency +settle_fif=2e6 +amp=$noisy_amplitude +seed=$noisy_seed +data=$data]]
+        set count [count_bits $stimulus $data [dict get $setup vdd]]
+        dict set result noisy_$label $count
+    }
     return $result
 }
 
@@ -318,7 +337,15 @@ proc model_bench::main {} {
         set params_file [file join [dict get $setup folder] model_params.txt]
         write_params $params_file $params
         puts "model: parameters written to $params_file"
-        set model [model $setup $params_file]
+        set noise_log [file join [dict get $setup folder] noise_params.txt]
+        set channel [open $noise_log w]
+        dict for {name value} [dict get $transistors noise] {
+            puts $channel "$name = $value"
+        }
+        close $channel
+        set noisy_file [file join [dict get $setup folder] model_params_noisy.txt]
+        modelrun::merge_noise $params_file $noise_log $noisy_file
+        set model [model $setup $params_file $noisy_file]
         set gain_tr [dict get $transistors gain]
         set gain_model [dict get $model gain]
         set gain_err [error_pct $gain_model $gain_tr]
@@ -333,6 +360,9 @@ proc model_bench::main {} {
     puts [format "gain_tr_mv = %.4f" $gain_tr]
     puts [format "gain_model_mv = %.4f" $gain_model]
     puts [format "gain_err_pct = %.3f" $gain_err]
+    puts "model: prbs_errors rows are 2000-bit records at 10 mV without noise, the threshold settled on\
+        the offset carrier; prbs_noisy_errors are the same bits at 2 mV with the limiter's noise, the\
+        threshold settled on 2 MHz"
     foreach {label frequency} $offsets {
         set record [dict get $model $label]
         puts "prbs_errors_$label = [dict get $record errors]"
@@ -343,6 +373,13 @@ proc model_bench::main {} {
             set extra [expr {[dict get $record errors] - [llength [dict get $record wrong]]}]
             puts "model: PRBS $label bits received wrong (from 0): [dict get $record wrong],\
                 and $extra DATA transitions beyond the pattern's"
+        }
+    }
+    foreach {label frequency} $offsets {
+        set record [dict get $model noisy_$label]
+        puts "prbs_noisy_errors_$label = [dict get $record errors]"
+        if {[dict get $record errors] > 0} {
+            puts "model: noisy PRBS $label bits received wrong (from 0): [dict get $record wrong]"
         }
     }
 }
