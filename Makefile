@@ -8,7 +8,7 @@ XSCHEM_HOME := $(or $(HOME),/tmp)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/stim/chain_acquisition.spice \
-    build/stim/chain_long_run.spice
+    build/stim/chain_long_run.spice build/stim/chain_mode1.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps deps-plot model layout layout-picture chain chain-mismatch chain-long-run chain-acquisition crossings sensitivity datasheet tools-test signoff test clean
@@ -76,6 +76,12 @@ build/stim/chain_6mv_faded.spice: tools/gfsk.tcl
 # Preamble, ten zeros, then 0101, for the adaptive threshold's longest run
 build/stim/chain_long_run.spice: tools/gfsk.tcl
 	tclsh tools/gfsk.tcl -bits 1010000000000101 -out $@
+
+# Mode 1 from silence: an 8-bit preamble, the data, and two guard bits equal to the last data
+# bit, which carry the modulation on while the logic hands the last bit to SDATA. The lead is
+# the silence of benches/chain_mode1.sp (t_on).
+build/stim/chain_mode1.spice: tools/gfsk.tcl
+	tclsh tools/gfsk.tcl -bits 101010101110001000 -lead 6e-6 -tail 1e-6 -out $@
 
 # The lead is the silence of benches/chain_acquisition.sp (t_on)
 build/stim/chain_acquisition.spice: tools/gfsk.tcl

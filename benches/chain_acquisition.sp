@@ -21,7 +21,7 @@ bif if_source 0 V = {amp} * v(gate) * sin(2 * pi * {fif} * time + v(phase))
 rsource if_source IF_IN 1k
 
 * IP, untrimmed (TRIM = 011), DATA loaded by an inverter
-xdut VDD 0 IF_IN 0 VDD VDD DATA pohdem
+xdut VDD 0 IF_IN 0 VDD VDD DATA 0 0 pohdem_analog
 xload DATA 0 0 VDDL VDDL data_b sky130_fd_sc_hd__inv_2
 
 .control

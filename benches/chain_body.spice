@@ -25,7 +25,7 @@ bif if_source 0 V = {amp} * {carrier_level} * (time < 0.25u ? 0.5 : 1) * (1 + {m
 rsource if_source IF_IN 1k
 
 * IP, untrimmed (TRIM = 011), DATA loaded by an inverter
-xdut VDD 0 IF_IN 0 VDD VDD DATA pohdem
+xdut VDD 0 IF_IN 0 VDD VDD DATA 0 0 pohdem_analog
 xload DATA 0 0 VDDL VDDL data_b sky130_fd_sc_hd__inv_2
 
 * Slow nodes at their settled values. The limiter outputs start at their averages, so that

@@ -21,13 +21,13 @@ CINJ out inj 1
 VINJ inj 0 dc 0 ac 1
 
 * load the driven side with the slicer
-Xslicer VDD 0 out data ibb slicer
+Xslicer VDD 0 out data ibb 0 0 slicer
 Xload data 0 0 VDD VDD dataload sky130_fd_sc_hd__inv_2
 
 * The op-amp side carries a copy of the network and the slicer, because the break
 * would otherwise hide the load that sets its second pole.
 Xreplica in oa m1 m2 m3 0 lpf_rc
-Xslicer2 VDD 0 oa data2 ibc slicer
+Xslicer2 VDD 0 oa data2 ibc 0 0 slicer
 Xload2 data2 0 0 VDD VDD dataload2 sky130_fd_sc_hd__inv_2
 
 .control

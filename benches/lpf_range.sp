@@ -29,10 +29,10 @@ RDRIVE drive inp 200
 Xpulse VDD 0 inp outp ib4 lpf
 
 * load each filter with a slicer
-Xs1 VDD 0 outl dl is1 slicer
-Xs2 VDD 0 outm dm is2 slicer
-Xs3 VDD 0 outh dh is3 slicer
-Xs4 VDD 0 outp dp is4 slicer
+Xs1 VDD 0 outl dl is1 0 0 slicer
+Xs2 VDD 0 outm dm is2 0 0 slicer
+Xs3 VDD 0 outh dh is3 0 0 slicer
+Xs4 VDD 0 outp dp is4 0 0 slicer
 Xi1 dl 0 0 VDD VDD yl sky130_fd_sc_hd__inv_2
 Xi2 dm 0 0 VDD VDD ym sky130_fd_sc_hd__inv_2
 Xi3 dh 0 0 VDD VDD yh sky130_fd_sc_hd__inv_2

@@ -14,7 +14,7 @@ RDRIVE drive in 200
 Xlpf VDD 0 in out ib1 lpf
 
 * slicer and DATA load
-Xslc VDD 0 out data ib2 slicer
+Xslc VDD 0 out data ib2 0 0 slicer
 Xload data 0 0 VDD VDD datab sky130_fd_sc_hd__inv_2
 
 .control

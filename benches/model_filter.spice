@@ -11,7 +11,7 @@ Xref VDD 0 ref_pb iblim ibdbl iblpf ibslc oa_ref
 * filter at the middle demod level, loaded by the slicer and its DATA load
 VIN in 0 dc {0.6*vdd} ac 1
 Xlpf VDD 0 in out iblpf lpf
-Xslc VDD 0 out data ibslc slicer
+Xslc VDD 0 out data ibslc 0 0 slicer
 Xload data 0 0 VDD VDD data_b sky130_fd_sc_hd__inv_2
 
 * the limiter's and the doubler's bias input mirrors

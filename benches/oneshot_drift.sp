@@ -18,7 +18,7 @@ CWT trig 0 10f
 
 * next stages: the filter, its slicer and the DATA load
 Xlpf VDD 0 pulse_b demod iblpf lpf
-Xslc VDD 0 demod data ibslc slicer
+Xslc VDD 0 demod data ibslc 0 0 slicer
 Xload data 0 0 VDD VDD datab sky130_fd_sc_hd__inv_2
 CLW pulse_b 0 20f
 

@@ -35,7 +35,7 @@ Xhigh VDD 0 thrh inh datah ib3 allstot_comp
 * step demod by 100 mV into a whole slicer to time its mean
 VSTEP step 0 PWL(0 {mid} 10u {mid} 10.1u {mid+0.1})
 RSTEP step ins 1k
-Xslicer VDD 0 ins datas ib4 slicer
+Xslicer VDD 0 ins datas ib4 0 0 slicer
 Xls datas 0 0 VDD VDD ys sky130_fd_sc_hd__inv_2
 
 * load DATA

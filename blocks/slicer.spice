@@ -1,6 +1,6 @@
 * Pohdem slicer
 
-.subckt slicer VDD VSS IN OUT IB
+.subckt slicer VDD VSS IN OUT IB MODE ARM
 
 * threshold mean, three RC sections of 1.65 Mohm with 5, 5 and 10 pF
 * One section of 3.3 Mohm and 20 pF followed the first half of bit 0 by 2.2 mV at ff_hot.

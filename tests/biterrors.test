@@ -273,4 +273,75 @@ test command-nan-vdd {the command fails on a supply of NaN} -body {
     list $code [string match {*-vdd must be a number*} $message]
 } -result {1 1}
 
+# A window of bits, as for a packet after its preamble
+set packet [dict create bits 101010101110001000 rate 120e3 lead 6e-6]
+
+proc packet_wave {bits latency} {
+    global period
+    set points [list 0.0 0.0]
+    set level 0.0
+    for {set index 0} {$index < [string length $bits]} {incr index} {
+        set target [expr {[string index $bits $index] ? 1.8 : 0.0}]
+        if {$target != $level} {
+            set t [expr {6e-6 + $index * $period + $latency}]
+            lappend points $t $level [expr {$t + 2e-9}] $target
+            set level $target
+        }
+    }
+    lappend points [expr {6e-6 + [string length $bits] * $period + 3e-6}] $level
+    return $points
+}
+
+test window-clean {bits 8 to 15 of a clean packet have no error and eight samples} -body {
+    set result [biterrors::count $packet [packet_wave 101010101110001000 2.0e-6] 1.2e-6 0.9 8 15]
+    list [dict get $result errors] [dict get $result received] [dict get $result expected] \
+        [llength [dict get $result latencies]]
+} -result {0 11100010 4 4}
+
+test window-preamble-ignored {a wrong preamble bit before the window is not counted} -body {
+    dict get [biterrors::count $packet [packet_wave 101000101110001000 2.0e-6] 1.2e-6 0.9 8 15] errors
+} -result 0
+
+test window-wrong-data {a wrong data bit inside the window is counted} -body {
+    dict get [biterrors::count $packet [packet_wave 101010101110101000 2.0e-6] 1.2e-6 0.9 8 15] wrong
+} -result 1
+
+test window-chatter-inside {a glitch in the last judged bit is counted} -body {
+    set wave [add_glitch [packet_wave 101010101110001000 2.0e-6] [expr {6e-6 + 15.2 * $period}] 50e-9]
+    dict get [biterrors::count $packet $wave 1.2e-6 0.9 8 15] errors
+} -result 2
+
+test window-chatter-after {a glitch after the last judged bit and its latency is not counted} -body {
+    set wave [add_glitch [packet_wave 101010101110001000 2.0e-6] [expr {6e-6 + 16.5 * $period}] 50e-9]
+    list [dict get [biterrors::count $packet $wave 1.2e-6 0.9 8 15] errors] \
+        [dict get [biterrors::count $packet $wave 1.2e-6 0.9] errors]
+} -result {0 2}
+
+test window-outside {a window beyond the pattern fails} -body {
+    biterrors::count $packet [packet_wave 101010101110001000 2.0e-6] 1.2e-6 0.9 8 18
+} -returnCodes error -match glob -result {bits 8 to 18 are not within*}
+
+test window-reversed {a window whose first bit follows its last fails} -body {
+    biterrors::count $packet [packet_wave 101010101110001000 2.0e-6] 1.2e-6 0.9 9 8
+} -returnCodes error -match glob -result {bits 9 to 8 are not within*}
+
+test command-window {the command judges bits 8 to 15 when asked} -setup {
+    set stimulus [makeFile "* pattern bits=101010101110001000 rate=120e3 lead=6e-6 deviation=100e3 fade=0 end=1.57e-4\n" window.spice]
+    set data [write_points [packet_wave 101000101110001000 2.0e-6] window.txt]
+} -body {
+    set output [exec [info nameofexecutable] [file join $root tools biterrors.tcl] \
+        -stimulus $stimulus -data $data -latency 1.2e-6 -vdd 1.8 -first 8 -last 15]
+    list [regexp -line {^bit_errors = 0$} $output] [regexp -line {^received 11100010$} $output]
+} -result {1 1}
+
+test command-bad-first {the command fails on a first bit that is no number} -body {
+    set code [catch {exec [info nameofexecutable] [file join $root tools biterrors.tcl] -stimulus x -data y -latency 1.2e-6 -vdd 1.8 -first eight} message]
+    list $code [string match {*-first must be a bit number*} $message]
+} -result {1 1}
+
+test command-negative-last {the command fails on a negative last bit} -body {
+    set code [catch {exec [info nameofexecutable] [file join $root tools biterrors.tcl] -stimulus x -data y -latency 1.2e-6 -vdd 1.8 -last -2} message]
+    list $code [string match {*-last must be a bit number*} $message]
+} -result {1 1}
+
 cleanupTests

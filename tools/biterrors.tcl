@@ -117,14 +117,18 @@ proc biterrors::median {values} {
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# Time each pattern transition by the first DATA edge of its direction from half a bit before it
-# to a bit after it, so that a shift of half a bit either way is still timed
-proc biterrors::latencies {pattern edges} {
+# Time each pattern transition from bit first to bit last by the first DATA edge of its
+# direction from half a bit before it to a bit after it, so that a shift of half a bit either
+# way is still timed
+proc biterrors::latencies {pattern edges {first 0} {last -1}} {
     set bits [dict get $pattern bits]
     set period [expr {1.0 / [dict get $pattern rate]}]
     set lead [dict get $pattern lead]
+    if {$last < 0} {
+        set last [expr {[string length $bits] - 1}]
+    }
     set result {}
-    for {set index 1} {$index < [string length $bits]} {incr index} {
+    for {set index [expr {max(1, $first)}]} {$index <= $last} {incr index} {
         set level [string index $bits $index]
         if {$level eq [string index $bits $index-1]} {
             continue
@@ -140,15 +144,27 @@ proc biterrors::latencies {pattern edges} {
     return $result
 }
 
-# Compare samples at bit centre plus latency, count DATA transitions from the end of the
-# lead to the end of the waveform against the pattern's, and time the edges
-proc biterrors::count {pattern points latency threshold} {
+# Compare samples at bit centre plus latency over bits first to last, count DATA transitions
+# from the start of bit first against the pattern's, and time the edges. The transitions are
+# counted to the end of the waveform, or with a last bit given, to the end of that bit plus
+# the latency.
+proc biterrors::count {pattern points latency threshold {first 0} {last -1}} {
     set bits [dict get $pattern bits]
     set period [expr {1.0 / [dict get $pattern rate]}]
     set lead [dict get $pattern lead]
+    set end Inf
+    if {$last >= 0} {
+        set end [expr {$lead + ($last + 1) * $period + $latency}]
+    } else {
+        set last [expr {[string length $bits] - 1}]
+    }
+    if {$first < 0 || $first > $last || $last >= [string length $bits]} {
+        error "bits $first to $last are not within the pattern of [string length $bits] bits"
+    }
+    set judged [string range $bits $first $last]
     set received ""
     set wrong 0
-    for {set index 0} {$index < [string length $bits]} {incr index} {
+    for {set index $first} {$index <= $last} {incr index} {
         set t [expr {$lead + ($index + 0.5) * $period + $latency}]
         set sample [expr {[value_at $points $t] > $threshold}]
         append received $sample
@@ -157,33 +173,39 @@ proc biterrors::count {pattern points latency threshold} {
         }
     }
 
-    # The level at the end of the lead counts as the bit before the first
-    set start [expr {[value_at $points $lead] > $threshold}]
+    # The level at the start of the window counts as the bit before the first
+    set from [expr {$lead + $first * $period}]
+    set start [expr {[value_at $points $from] > $threshold}]
     set expected 0
     set previous $start
-    foreach bit [split $bits ""] {
+    foreach bit [split $judged ""] {
         if {$bit != $previous} {
             incr expected
         }
         set previous $bit
     }
-    set edges [crossings $points $threshold $lead]
+    set edges {}
+    foreach {time direction} [crossings $points $threshold $from] {
+        if {$time < $end} {
+            lappend edges $time $direction
+        }
+    }
     set seen [expr {[llength $edges] / 2}]
     set extra [expr {max(0, $seen - $expected)}]
 
-    set timed [latencies $pattern $edges]
+    set timed [latencies $pattern $edges $first $last]
     if {[llength $timed] == 0} {
         set median {}
     } else {
         set median [median $timed]
     }
-    return [dict create sent $bits received $received wrong $wrong start $start \
+    return [dict create sent $judged received $received wrong $wrong start $start \
         transitions $seen expected $expected errors [expr {$wrong + $extra}] \
         latencies $timed latency $median]
 }
 
 proc biterrors::main {arguments} {
-    set options [dict create -stimulus {} -data {} -latency {} -vdd {}]
+    set options [dict create -stimulus {} -data {} -latency {} -vdd {} -first 0 -last end]
     if {[info exists ::env(SIGNOFF_VDD)]} {
         dict set options -vdd $::env(SIGNOFF_VDD)
     }
@@ -207,6 +229,16 @@ proc biterrors::main {arguments} {
                 error "$flag must be a number"
             }
         }
+        set first [dict get $options -first]
+        set last [dict get $options -last]
+        foreach flag {-first -last} value [list $first $last] {
+            if {!($flag eq "-last" && $value eq "end") && (![string is entier -strict $value] || $value < 0)} {
+                error "$flag must be a bit number"
+            }
+        }
+        if {$last eq "end"} {
+            set last -1
+        }
         set data [dict get $options -data]
         if {[file pathtype $data] eq "relative" && [info exists ::env(SIGNOFF_DIR)]} {
             set data [file join $::env(SIGNOFF_DIR) $data]
@@ -216,15 +248,15 @@ proc biterrors::main {arguments} {
             error "pattern [dict get $pattern bits] has no transition to time"
         }
         set result [count $pattern [waveform $data] \
-            [dict get $options -latency] [expr {[dict get $options -vdd] / 2.0}]]
+            [dict get $options -latency] [expr {[dict get $options -vdd] / 2.0}] $first $last]
     } message]} {
         puts stderr "biterrors: error: $message"
         exit 1
     }
     puts "sent     [dict get $result sent]"
     puts "received [dict get $result received]"
-    puts "transitions [dict get $result transitions] from the end of the lead\
-        (pattern [dict get $result expected], DATA at [dict get $result start] when the lead ends)"
+    puts "transitions [dict get $result transitions] from the start of bit $first\
+        (pattern [dict get $result expected], DATA at [dict get $result start] there)"
     puts "bit_errors = [dict get $result errors]"
     if {[dict get $result latency] eq ""} {
         puts stderr "biterrors: error: no DATA edge within a bit of any pattern transition"
