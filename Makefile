@@ -11,7 +11,8 @@ STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/sti
     build/stim/chain_long_run.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps deps-plot model layout layout-picture chain chain-mismatch chain-long-run chain-acquisition crossings sensitivity datasheet tools-test signoff test clean
+.PHONY: all deps deps-plot model layout layout-picture chain chain-mismatch chain-long-run chain-acquisition crossings sensitivity datasheet tools-test signoff test clean \
+    logic-bench logic-lint
 
 all: deps $(NETLISTS) $(STIMULI) layout model
 
@@ -90,6 +91,31 @@ build/model/pohdem_model: $(MODEL_SOURCES)
 	@mkdir -p build/model
 	verilator --binary -j 2 -CFLAGS -O2 --top-module pohdem_model -Mdir build/model -o pohdem_model \
 	    $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+
+# Logic: pohdem_ctrl alone as the d_cosim image of the chain decks, and its testbench
+all: build/rtl/pohdem_ctrl.vvp
+
+build/rtl/pohdem_ctrl.vvp: rtl/pohdem_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s pohdem_ctrl -o $@ $<
+
+# Build and run the testbench. It prints failures = N and exits 0 when it ends, and exits 1
+# on a time-out, so a hang gives no figure. signoff runs the bench at every corner at once,
+# so each run builds into its own folder (LOGIC_BENCH_DIR=$$SIGNOFF_DIR).
+LOGIC_BENCH_DIR ?= build/rtl
+
+logic-bench:
+	@mkdir -p $(LOGIC_BENCH_DIR)
+	iverilog -g2012 -Wall -s pohdem_ctrl_tb -o $(LOGIC_BENCH_DIR)/pohdem_ctrl_tb.vvp \
+	    rtl/pohdem_ctrl_tb.sv rtl/pohdem_ctrl.sv
+	vvp -n $(LOGIC_BENCH_DIR)/pohdem_ctrl_tb.vvp
+
+# Lint and synthesise the logic, outside CI
+logic-lint:
+	verilator --lint-only -Wall rtl/pohdem_ctrl.sv
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -p "read_slang rtl/pohdem_ctrl.sv; synth -top pohdem_ctrl; stat"
+	@grep -E '^ +[0-9]+ +\$$_DFF' build/rtl/yosys.log | tail -n 3
 
 # Run the whole chain at typical
 chain: deps all
