@@ -30,9 +30,22 @@ module pohdem_ctrl (
     localparam logic [5:0] TIMEOUT_CENTRES = 6'd32;
 
     // Sequencer times in 4 MHz clocks
-    localparam logic [6:0] START_CLOCKS = 7'd23;
+    localparam logic [6:0] START_CLOCKS = 7'd25;
     localparam logic [6:0] PULSE_CLOCKS = 7'd12;
     localparam logic [6:0] HOLDOFF_CLOCKS = 7'd67;
+
+    // Release reset
+    // The release runs on clk, so a level of acq that was never an edge (acq low from time
+    // zero) still resets the logic at the first clock edge. The divider starts two clk
+    // periods after the release, so no clk_div edge meets a releasing reset.
+    logic [1:0] release_sync;
+    logic reset_n;
+
+    always_ff @(posedge clk or negedge acq)
+        if (!acq) release_sync <= 2'b00;
+        else release_sync <= {release_sync[0], 1'b1};
+
+    assign reset_n = release_sync[1];
 
     // Divide by four
     // The flow puts its generated clock on the buffer after divider[1], so nothing else
@@ -40,21 +53,11 @@ module pohdem_ctrl (
     logic [1:0] divider;
     logic clk_div;
 
-    always_ff @(posedge clk or negedge acq)
-        if (!acq) divider <= 2'b00;
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) divider <= 2'b00;
         else divider <= {divider[0], ~divider[1]};
 
     assign clk_div = divider[1];
-
-    // Release reset
-    logic [1:0] release_sync;
-    logic reset_n;
-
-    always_ff @(posedge clk_div or negedge acq)
-        if (!acq) release_sync <= 2'b00;
-        else release_sync <= {release_sync[0], 1'b1};
-
-    assign reset_n = release_sync[1];
 
     // Synchronise and filter data
     logic [1:0] data_sync;

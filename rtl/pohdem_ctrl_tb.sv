@@ -18,7 +18,8 @@ module pohdem_ctrl_tb;
     localparam int MAX_MESSAGES = 12;
 
     logic clk = 1'b0;
-    logic acq;
+    // acq starts low with no edge, as a bridge from ngspice gives it
+    logic acq = 1'b0;
     logic data = 1'b0;
     logic chatter = 1'b0;
     logic mode = 1'b0;
@@ -304,12 +305,12 @@ module pohdem_ctrl_tb;
     endfunction
 
     // Cases
+    // Outputs are unknown only until the first clock edge, which applies the level of acq
     task automatic case_reset;
         begin_case("reset");
+        @(posedge clk);
         #1;
         watch_unknown = 1'b1;
-        acq = 1'b0;
-        #1;
         check(arm === 1'b1 && sync === 1'b0 && sdata === 1'b0 && dclk === 1'b0,
             "outputs not at their reset values");
         for (int k = 0; k < 40; k++) begin
