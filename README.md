@@ -27,8 +27,12 @@ at the same corner, and its discriminator gain is held within 10 % of the transi
 user's guide, with the characteristics, the trim table, the sensitivity estimate and the plots,
 is `doc/datasheet.md`.
 
-Pohdem has no clocked logic. The trim pins are static, so the IP has no logic testbench, no
-Icarus reset test and no OpenROAD flow.
+The control logic of mode 1, `pohdem_ctrl`, is synthesisable SystemVerilog in `rtl/`. It arms
+the slicer's holders, finds the preamble and recovers the bit clock from DATA. Its self-checking
+Icarus testbench is the command bench logic_bench (`make logic-bench`), and `make` builds the
+module alone into build/rtl/pohdem_ctrl.vvp for ngspice's d_cosim. The logic is not yet joined
+to the chain, and it has no OpenROAD flow yet. Its design and timing are in
+`doc/design-notes.md` (Logic).
 
 ## Block diagram
 

@@ -499,3 +499,161 @@ yet, so it stands open in signoff/pending.
 **A signoff deck run by hand stopped in BSIM4's checks.** Without signoff's `.spiceinit`
 (ng_nomodcheck, ngbehavior=hsa), a mismatch sample stopped with "Pclm is not positive". A run by
 hand must set SPICE_USERINIT_DIR to signoff's start-up folder.
+
+## Logic
+
+`pohdem_ctrl` (rtl/pohdem_ctrl.sv) arms the slicer's holders, finds the preamble and recovers
+the bit clock from DATA. It reads DATA alone, so SYNC, SDATA and DCLK work in both modes. The
+16 MHz CLK is divided by four by a two-bit Johnson counter, and everything after it runs on
+divider[1] (4 MHz, 33.33 clocks a bit). ACQ low resets the logic at once. The reset is
+released through two flip-flops on CLK, and the divider starts two CLK periods after that, so
+the first 4 MHz edge never meets a releasing reset. DATA passes a two-flop synchroniser and a
+filter that takes a new level only after it has held for three clocks (0.75 us).
+
+The bit clock is a phase accumulator in hundredths of a bit that advances by 3 each clock, so
+a bit is exactly 33.33 clocks. Until SYNC, each DATA edge sets the phase to zero, and the phase
+with a count of bit centres since the last edge times the interval. After SYNC, each edge moves
+the phase toward itself by a quarter of its error. An interval is one bit ±20 % when its closing
+edge comes between phase 80 of the first bit and phase 20 of the second. Three such intervals in
+a row, counted from the first edge after ARM falls, raise SYNC. After SYNC an edge is off the
+grid when it lands between phase 25 and 75, which is how "not a whole number of bits ±25 %" is
+judged.
+
+The sequencer holds ARM high from reset until 25 clocks after the release (6.19 to 6.25 us
+after ACQ rises). Each arming is followed by a hold-off of 67 clocks (two bits). While SYNC is
+low and no hold-off runs, ARM pulses high for 12 clocks (3 us) when 1.5 bits pass with no edge,
+or when an interval outside one bit ±20 % closes. Edges are ignored while ARM is high, and
+while SYNC is low the phase and the interval count are held at zero, so the first edge after
+ARM falls is only a reference.
+
+### Timing of the outputs
+
+Times are from the DATA pin. The path through the synchroniser and the filter adds 1.0 to
+1.25 us, depending on where the edge falls against the 4 MHz clock.
+
+| signal | changes | when |
+|---|---|---|
+| SYNC rises | on the edge that closes the third interval of one bit ±20 % after ARM fell | 1.0 to 1.25 us after that DATA edge |
+| SYNC falls | when ACQ falls | at once (asynchronous) |
+| SYNC falls | on the edge that makes two of the last four intervals off the grid | 1.0 to 1.25 us after that DATA edge |
+| SYNC falls | at the 33rd bit centre with no edge | 32.5 bits after the last edge seen (a run of 32 equal bits keeps SYNC) |
+| DCLK rises | at the recovered bit centre (phase 50), where DATA is sampled | 0.5 bit plus 1.0 to 1.25 us after a DATA edge |
+| DCLK falls | at the recovered bit boundary (phase 100) | half a bit after it rose |
+| SDATA | one 4 MHz clock (250 ns) after DCLK falls, to the sample taken at the DCLK rise before | valid from 0.5 bit less 250 ns before each DCLK rise to 0.5 bit plus 250 ns after it |
+
+At the n-th rising edge of DCLK, SDATA holds DATA as sampled at the (n-1)-th. DCLK and SDATA are
+held low while SYNC is low, so SDATA is 0 at the first DCLK rise after SYNC.
+
+### Mode changes
+
+MODE only selects the slicer's threshold. When MODE rises, the holders were unbiased in mode 0
+and hold stale levels, so the logic pulses ARM for 3 us. With SYNC high, the pulse starts at the
+next bit centre, just after that bit's sample, and ends before the next boundary. The bit clock
+runs free through it, and SYNC, DCLK and SDATA carry on. With SYNC low, the pulse starts at once
+and the preamble count starts again. A MODE rise during the start arming only stretches ARM to
+3 us after it if less is left. When MODE falls nothing happens, because the RC mean of mode 0
+follows demod in both modes. Note that after a mode change mid-packet the holders need a bit of
+each level before the midpoint is right, so DATA can be wrong for the length of a run. The
+logic cannot see that, and SYNC falls only if the edges leave the grid.
+
+### Registers
+
+Yosys (`read_slang`, `synth -top pohdem_ctrl`, run by `make logic-lint`) maps 45 flip-flops: 41
+on the 4 MHz clock and 4 on CLK.
+
+| function | flip-flops | clock |
+|---|---|---|
+| reset release | 2 | CLK |
+| divider | 2 | CLK |
+| DATA synchroniser | 2 | 4 MHz |
+| glitch filter (count and level) | 3 | 4 MHz |
+| MODE synchroniser, rise and pending | 4 | 4 MHz |
+| phase | 7 | 4 MHz |
+| bit centres since the last edge | 6 | 4 MHz |
+| reference edge and good-interval count | 3 | 4 MHz |
+| off-grid history | 3 | 4 MHz |
+| SYNC | 1 | 4 MHz |
+| ARM, hold-off and sequencer count | 9 | 4 MHz |
+| sample, SDATA, DCLK | 3 | 4 MHz |
+
+`verilator --lint-only -Wall` reports nothing. Yosys reports no warning of its own. ABC prints
+its usual note that the network it was given is combinational.
+
+### Testbench
+
+rtl/pohdem_ctrl_tb.sv drives DATA, ACQ, MODE and CLK and checks ARM, SYNC, SDATA and DCLK. At
+every DCLK rise it checks that the rise lies within a quarter bit of the bit centre (after a
+fixed 1.0 us latency), that no bit was skipped or repeated, and that SDATA is the bit of the
+rise before. It also checks that DCLK stays high for half a bit, that SDATA moves only while DCLK
+is low, and that no output is x or z from the first clock edge on. Each case prints its name and
+its result, and the end prints `failures = N`. A run that hangs stops at 100 ms of simulated time
+with `$fatal`, which exits 1 and prints no figure.
+
+| case | what it drives | what must hold |
+|---|---|---|
+| reset | ACQ low from time zero with no edge, DATA toggling | outputs known from the first clock edge on, ARM high, SYNC, SDATA and DCLK low; ARM falls 6.0 to 6.5 us after ACQ rises |
+| idle_rearm | DATA still for 100 us | ARM pulses of 3 us, the first two bits after the start arming, none inside a hold-off |
+| preamble_jitter | the chain's packet (1010 1010, 1110 0010, 24 seeded bits), edges moved up to ±3 % of a bit | SYNC on the third one-bit interval after ARM falls, no ARM pulse, SDATA right |
+| runs_1_to_32 | preamble, then runs of 1 to 32 equal bits, ±3 % | SYNC stays, SDATA right at every DCLK |
+| clock_plus_200ppm, clock_minus_200ppm | as runs_1_to_32 with CLK 200 ppm fast and slow | as runs_1_to_32 |
+| glitches_filtered | 400 ns pulses 0.3 bit into every other bit after SYNC | SYNC stays, SDATA right |
+| noise_then_packet | 100 us of seeded random intervals (mean 2 us), then the packet with its edges moved a quarter bit (4.2 and 12.5 us intervals) until an ARM pulse ends | no SYNC on the noise, ARM pulses during it, SYNC within the 8-bit preamble, SDATA right |
+| acq_drop_2us, acq_drop_100ns | ACQ low mid-packet with SYNC high, then a new packet | outputs reset 1 ns after ACQ falls, ARM 6 us after it rises, the new packet syncs |
+| data_stops | DATA still after the packet | SYNC falls 32 to 33.5 bits after the last edge, ARM pulses at once |
+| mode_change | MODE rises and later falls with SYNC high, chatter on DATA in the ARM pulse | one 3 us ARM pulse at a DCLK rise, the next DCLK rise one bit ±5 % later, SYNC stays, SDATA right |
+| mode_before_sync | MODE rises after two good intervals, chatter across the end of the pulse | ARM at once, SYNC on the third interval after the pulse |
+| two_good_then_bad | intervals of 1, 1, 0.6, 1 and 1 bit after the reference edge | no SYNC, an ARM pulse for the bad interval |
+| interval_window | intervals of 0.85, 1.15, 0.75 and 1.25 bit | SYNC for the first two, none for the last two |
+| timing_lost | one edge 0.4 bit late, later two within four, then an interval of 0.72 bit and good ones | the late edge moves DCLK by 0.05 to 0.15 bit, SYNC stays for one and falls for two, and rises again on the third interval after the loss |
+
+`make logic-bench` (Icarus 13.0, RTL) printed a pass for each of the 16 cases and
+`failures = 0`, in 1.4 s. The planted fault tests/faults/preamble_two_intervals.patch, applied
+to a copy and run with the same testbench, gave `failures = 5` in preamble_jitter,
+mode_before_sync, two_good_then_bad and timing_lost.
+
+### d_cosim
+
+`make` builds build/rtl/pohdem_ctrl.vvp from rtl/pohdem_ctrl.sv alone, with pohdem_ctrl as its
+root. In a trial deck, CLK, ACQ and DATA came from voltage sources through one adc_bridge, the
+module ran as `d_cosim simulation="ivlng"`, and its outputs went through a dac_bridge. The
+bridges' vectors follow the module's port order: inputs clk, acq, data, mode and outputs arm,
+sync, sdata, dclk. With ACQ low from time zero and raised at 2 us, ARM was 1.8 V during reset
+and fell at 8.19 us, SYNC rose 1.19 us after the DATA edge that closed the third interval, and
+DCLK and SDATA followed the table above. 70 us of simulated time took 0.8 s. When you use the
+module in a deck, note the following:
+
+- Give every adc_bridge at the logic's inputs in_low equal to in_high. Between the two levels
+  the bridge gives x, and Icarus takes 0 to x and x to 1 as two rising edges.
+- The path in sim_args is read from ngspice's working folder, and it must end in .vvp.
+- An unknown output reaches ngspice as 0, so a bench must check that the logic ran, for example
+  that ARM is high during reset.
+
+### Failures met
+
+**Every output stayed unknown under d_cosim with ACQ low from time zero.** The first cut released
+its reset through two flip-flops on the 4 MHz clock and stopped the divider while ACQ was low.
+In simulation an asynchronous reset acts only on an edge, and a bridge gives ACQ its first level
+with no edge. Nothing reset, and the 4 MHz clock never ran. The testbench had missed it, because
+its reset case drove ACQ from x to 0. The release flip-flops now run on CLK, so the first CLK
+edge applies the level of ACQ, and their output's fall resets the rest. The testbench now
+starts with ACQ low and no edge, and the first cut fails it.
+
+**The divider counted some clock edges twice under d_cosim.** With in_low at 0.8 V and in_high at
+1.0 V the adc_bridge gave x while CLK crossed the band, and each rise reached Icarus as two
+rising edges. ARM fell 4.94 us after ACQ rose. With in_low equal to in_high the divider counts
+every edge, and ARM falls 6.19 us after ACQ.
+
+**Blanking edges after ARM fell did nothing that a case could see.** Edges were first ignored for
+six clocks after ARM, the latency of the DATA path. A chatter edge there either lands on the
+grid after SYNC or becomes the reference edge before it, and a bad interval starts a new count
+anyway, so no mutant without the blanking failed a case. It was removed. Edges are ignored
+while ARM is high, and mode_change shows that chatter in the pulse does not move DCLK.
+
+**signoff runs a no_corners command bench at every corner at once.** no_corners only excuses a
+figure that is the same at every corner, so the command still runs three times at once. Runs of
+one make target that rebuild one testbench image could then race. Each run builds its own image
+in its run folder (`make logic-bench LOGIC_BENCH_DIR=$SIGNOFF_DIR`).
+
+**A run of 32 equal bits became 33 in the testbench.** The tail of the run pattern started with
+the level of the last run, so SYNC fell, correctly, at 32.5 bits. The tail now starts with the
+other level.
