@@ -537,7 +537,7 @@ Times are from the DATA pin. The path through the synchroniser and the filter ad
 | SYNC falls | when ACQ falls | at once (asynchronous) |
 | SYNC falls | on the edge that makes two of the last four intervals off the grid | 1.0 to 1.25 us after that DATA edge |
 | SYNC falls | at the 33rd bit centre with no edge | 32.5 bits after the last edge seen (a run of 32 equal bits keeps SYNC) |
-| DCLK rises | at the recovered bit centre (phase 50), where DATA is sampled | 0.5 bit plus 1.0 to 1.25 us after a DATA edge |
+| DCLK rises | at the recovered bit centre (phase 50), where DATA is sampled | 16 clocks after the filtered edge, 0.5 bit plus 0.83 to 1.08 us after a DATA edge in lock |
 | DCLK falls | at the recovered bit boundary (phase 100) | half a bit after it rose |
 | SDATA | one 4 MHz clock (250 ns) after DCLK falls, to the sample taken at the DCLK rise before | valid from 0.5 bit less 250 ns before each DCLK rise to 0.5 bit plus 250 ns after it |
 
