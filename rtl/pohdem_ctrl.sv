@@ -154,7 +154,7 @@ module pohdem_ctrl (
 
     assign stuck = centres >= WATCHDOG_CENTRES;
     assign pulse_request = !sync && !arm && !holdoff && (stuck || interval_bad);
-    assign mode_start = mode_pending && (!sync || centre);
+    assign mode_start = (mode_rise || mode_pending) && (!sync || centre);
     assign pulse_start = (pulse_request || mode_start) && !(arm && sequence_count >= PULSE_CLOCKS);
 
     // Time arm and its hold-off
@@ -165,8 +165,8 @@ module pohdem_ctrl (
             sequence_count <= START_CLOCKS - 7'd1;
             mode_pending <= 1'b0;
         end else begin
-            if (mode_rise) mode_pending <= 1'b1;
-            else if (mode_start) mode_pending <= 1'b0;
+            if (mode_start) mode_pending <= 1'b0;
+            else if (mode_rise) mode_pending <= 1'b1;
 
             if (pulse_start) begin
                 arm <= 1'b1;

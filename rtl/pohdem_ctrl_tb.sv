@@ -619,6 +619,31 @@ module pohdem_ctrl_tb;
         end_case;
     endtask
 
+    task automatic case_mode_in_start;
+        real rise;
+        begin_case("mode_in_start_arm");
+        data = 1'b0;
+        mode = 1'b0;
+
+        // Early in the start arming, which has more than 3 us left
+        acquire(2000.0);
+        #1000 mode = 1'b1;
+        wait_start_arm;
+        check(start_arm_fall() - acq_rise_ns >= 6000.0 && start_arm_fall() - acq_rise_ns <= 6500.0,
+            "mode rising early in the start arming moved its end");
+        mode = 1'b0;
+
+        // Late in the start arming, which then lasts 3 us past the rise
+        acquire(2000.0);
+        #5000 mode = 1'b1;
+        rise = $realtime;
+        wait_start_arm;
+        check(start_arm_fall() - rise >= 3000.0 && start_arm_fall() - rise <= 4200.0,
+            "mode rising late in the start arming did not give 3 us of arm");
+        mode = 1'b0;
+        end_case;
+    endtask
+
     task automatic case_two_good_then_bad;
         begin_case("two_good_then_bad");
         data = 1'b0;
@@ -729,6 +754,7 @@ module pohdem_ctrl_tb;
         case_data_stops;
         case_mode_change;
         case_mode_before_sync;
+        case_mode_in_start;
         case_two_good_then_bad;
         case_interval_window;
         case_timing_lost;

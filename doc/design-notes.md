@@ -602,12 +602,15 @@ with `$fatal`, which exits 1 and prints no figure.
 | data_stops | DATA still after the packet | SYNC falls 32 to 33.5 bits after the last edge, ARM pulses at once |
 | mode_change | MODE rises and later falls with SYNC high, chatter on DATA in the ARM pulse | one 3 us ARM pulse at a DCLK rise, the next DCLK rise one bit ±5 % later, SYNC stays, SDATA right |
 | mode_before_sync | MODE rises after two good intervals, chatter across the end of the pulse | ARM at once, SYNC on the third interval after the pulse |
+| mode_in_start_arm | MODE rises 1 us and 5 us after ACQ | the start arming ends 6.0 to 6.5 us after ACQ for the first, and 3.0 to 4.2 us after MODE for the second |
 | two_good_then_bad | intervals of 1, 1, 0.6, 1 and 1 bit after the reference edge | no SYNC, an ARM pulse for the bad interval |
 | interval_window | intervals of 0.85, 1.15, 0.75 and 1.25 bit | SYNC for the first two, none for the last two |
 | timing_lost | one edge 0.4 bit late, later two within four, then an interval of 0.72 bit and good ones | the late edge moves DCLK by 0.05 to 0.15 bit, SYNC stays for one and falls for two, and rises again on the third interval after the loss |
 
-`make logic-bench` (Icarus 13.0, RTL) printed a pass for each of the 16 cases and
-`failures = 0`, in 1.4 s. The planted fault tests/faults/preamble_two_intervals.patch, applied
+`make logic-bench` (Icarus 13.0, RTL) printed a pass for each of the 17 cases and
+`failures = 0`, in 1.2 s. Each of 27 single changes to the RTL (a window, a count, a time, the
+pull, the blanking, the MODE path, the reset values, the SDATA timing) was run with the
+testbench from a scratch script outside the project, and every one failed at least one case. The planted fault tests/faults/preamble_two_intervals.patch, applied
 to a copy and run with the same testbench, gave `failures = 5` in preamble_jitter,
 mode_before_sync, two_good_then_bad and timing_lost.
 
@@ -653,6 +656,11 @@ while ARM is high, and mode_change shows that chatter in the pulse does not move
 figure that is the same at every corner, so the command still runs three times at once. Runs of
 one make target that rebuild one testbench image could then race. Each run builds its own image
 in its run folder (`make logic-bench LOGIC_BENCH_DIR=$SIGNOFF_DIR`).
+
+**A MODE rise at the end of the start arming let ARM fall for one clock.** The synchronised rise
+first set a pending flag, and the pulse started one clock later. When the rise came on the last
+clock of the start arming, ARM fell for 250 ns and then rose for 3 us. A fresh rise now starts
+the pulse on the clock it is seen, unless SYNC is high and the bit centre has not come.
 
 **A run of 32 equal bits became 33 in the testbench.** The tail of the run pattern started with
 the level of the last run, so SYNC fell, correctly, at 32.5 bits. The tail now starts with the
