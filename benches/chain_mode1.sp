@@ -12,7 +12,6 @@ Pohdem chain in mode 1, from silence with its logic
 * The carrier offset is set per corner by the rows. t_on must equal the -lead that the
 * Makefile gives tools/gfsk.tcl for this stimulus.
 .param amp=2m offset=0 t_on=6u
-.param fif={2e6 + offset}
 .csparam supply = {vdd}
 
 * supplies, the loads' apart from the IP's
@@ -21,8 +20,8 @@ vload VDDL 0 {vdd}
 
 * IF through 1 kohm, held at 0 V until t_on. The first half period has half the amplitude, as
 * in the chain testbench, so that the IF starts at zero mean.
-bif if_source 0 V = {amp} * (time < {t_on} ? 0 : (time < {t_on} + 0.25 / {fif} ? 0.5 : 1))
-+ * sin(2 * pi * {fif} * (time - {t_on}) + v(phase))
+bif if_source 0 V = {amp} * (time < {t_on} ? 0 : (time < {t_on} + 0.25 / (2e6 + {offset}) ? 0.5 : 1))
++ * sin(2 * pi * (2e6 + {offset}) * (time - {t_on}) + v(phase))
 rsource if_source IF_IN 1k
 
 * ACQ rises with the IF, and the 16 MHz clock runs from the start, both through 200 ohm
