@@ -246,7 +246,15 @@ failing case, its severity, what was done about it and the test or run that now 
        some of the chain's settling pieces, after DATA edges during the lead, and raised demod's
        mean by up to 39 mV. The threshold's seed hunted and the faded pattern run started
        9.9 mV off (one bit lost in a trial of the settling).
-     - serious under mismatch, no row of the specification
-     - None yet. The cause in the core is not found. The pattern runs do not show the short
-       pulses.
-     - make chain-mismatch (thr_err_mv at ff_hot, seed 2), listed open in signoff/pending
+     - serious for the chain testbench, none in the core
+     - The cause is the chain testbench's transient control. On steps of up to 10 ns, ngspice
+       accepted steps of about 1 ns in which the one-shot's latch reset itself before the
+       comparator fired, because the latch's node charges lie under the default charge
+       tolerance. The same settling piece on steps of at most 1 or 2 ns, or with chgtol of
+       1e-15, has no short pulse. The core keeps no state from one pulse to the next: the pulse
+       after a 212 ns interval lies within 0.08 ns of the pulse after a 260 ns one at every
+       corner with 20 seeds, also with 65 ns of recovery at ss_cold and ff_hot. The core is
+       unchanged, and the chain testbench's step control stays to be mended (design notes,
+       Chain settling under mismatch).
+     - project row oneshot_alternate (every corner, 20 seeds); make chain-mismatch (thr_err_mv
+       at ff_hot, seed 2), listed open in signoff/pending

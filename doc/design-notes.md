@@ -487,14 +487,54 @@ or two more pieces, and at ff_hot a run ended on the six-piece cap. The limiter'
 read over seven periods (3.5 to 7 us) with a first slope of -4.0, and CI's six nominal chain
 runs take 22 pieces against 20.
 
-**At ff_hot with mismatch seed 2 the one-shot shortens every other pulse in some pieces.** After
-the slicer's DATA edges during the lead, every other pulse fell from 87.7 to 77.6 ns, on the
-pulse after the shorter of the alternating 243 and 257 ns trigger intervals, and raised demod's
-mean by up to 39 mV. The threshold's seed then hunted from piece to piece (-23, +24, -12 and
-+13 mV) and stopped on the six-piece cap, and the pattern run read thr_err_mv = +9.9 mV with no
-bit error. In an earlier trial of the settling the same hunt ended 11.6 mV off and cost one bit.
-The pattern runs themselves do not show the short pulses. The cause in the core is not found
-yet, so it stands open in signoff/pending.
+**At ff_hot with mismatch seed 2 the one-shot shortened every other pulse in some pieces.**
+After the slicer's DATA edges during the lead, every other pulse fell from 87.7 to 77.6 ns, on
+the pulse after the shorter of the alternating 243 and 257 ns trigger intervals, and raised
+demod's mean by up to 39 mV. The threshold's seed then hunted from piece to piece (-23, +24, -12
+and +13 mV) and stopped on the six-piece cap, and the pattern run read thr_err_mv = +9.9 mV with
+no bit error. In an earlier trial of the settling the same hunt ended 11.6 mV off and cost one
+bit. The cause is the chain testbench's time step, not the core. The attempts below, in order,
+all ran on the extracted core.
+
+1. A one-shot testbench with alternating intervals (oneshot_alternate: the doubler driven by a
+   2.12 MHz square wave of 45 % duty, so triggers 212 and 260 ns apart, the filter as load,
+   steps of at most 1 ns) gave a pulse after the short interval 0.020 to 0.053 ns shorter than
+   the one after the long interval at tt, 0.039 to 0.074 ns at ss_cold and 0.028 to 0.038 ns at
+   ff_hot, over 20 seeds each (`signoff sim signoff/pohdem.toml oneshot_alternate --corner
+   CORNER`). The core does not remember the interval before a pulse. The project row
+   oneshot_alternate now holds this within 0.12 ns.
+2. The same testbench with 65 ns between the nominal pulse and the next trigger (`--at
+   high=152n` at ff_hot, `--at high=177n` at ss_cold, 60 ns after the widest samples) gave
+   0.030 to 0.043 ns and 0.055 to 0.080 ns. The ramp's discharge and the comparator's recovery
+   end well within the shortest recovery of the budget.
+3. Settling piece six of the faded chain at ff_hot with seed 2, run again alone from the node
+   values it started with and on steps of at most 1 ns, gave every pulse between 87.80 and
+   87.88 ns. At each trigger, after both intervals, the ramp stood at 4.0 mV, the comparator's
+   first and second stages at 1.980 V and 0.9 mV, its bias NB at 0.5878 V, vth at 0.9789 to
+   0.9790 V and pb at 1.1096 V. Over the whole piece pb moved by 1.7 mV. Neither the latch's
+   kick on pb nor the comparator nor the ramp carries a state from one pulse to the next.
+4. The same piece on the chain's own steps of up to 10 ns shortened the eight pulses after the
+   243 ns intervals from 1.52 to 5.02 us to 77.6 ns. In each, the latch went from set to reset
+   within one accepted step of 1.07 to 1.09 ns while the comparator's output stayed under 10 mV, and
+   the ramp, 40 mV above vth, fell to 0.6 V in the same step. The comparator had not fired, and
+   it fires about 10 ns after the ramp crosses vth, which is the 10 ns missing. No circuit path
+   does this, because the ramp couples to the latch's nodes through 0.5 to 3.4 fF. The latch's
+   node charges are a few femtocoulombs, under ngspice's default charge tolerance (chgtol, 10 fC),
+   so the truncation-error control does not see a latch that changes state within a step, and
+   Newton's method settled in the latch's other stable state (whether each such step followed a
+   rejected longer one was not traced). The first short pulse came before the piece's first DATA edge (1.79 us). The DATA
+   edges change the sequence of steps, which is why only some pieces show it. The chain's
+   supply is an ideal source and the kit's models have no substrate, so a DATA edge cannot
+   reach the core through either in these runs.
+5. The piece's short pulses went away with steps of at most 2 ns (widths 87.74 to 87.86 ns),
+   1 ns, chgtol = 1e-15 or 1e-16 with 10 ns steps, or trtol = 1. The mean of demod over the
+   piece's last 1.5 us was 1.2971 V on the 10 ns steps and 1.2822 to 1.2826 V with each of these.
+   The piece alone took 16.9 s on 10 ns steps, 21.5 s on 2 ns, 22.8 s on 1 ns and 28.9 s with
+   chgtol = 1e-15 on a shared machine.
+
+The core is unchanged. The chain testbench (the settling pieces and the pattern run of
+benches/chain_body.spice) must bound its step or its charge tolerance so that the latch cannot
+change state within an unchecked step, and the item stays open in signoff/pending until it does.
 
 **A signoff deck run by hand stopped in BSIM4's checks.** Without signoff's `.spiceinit`
 (ng_nomodcheck, ngbehavior=hsa), a mismatch sample stopped with "Pclm is not positive". A run by
