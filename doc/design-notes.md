@@ -444,6 +444,27 @@ hand must set SPICE_USERINIT_DIR the same way.
 move the gates on bg or pb but the break could not be reached from a testbench. Its -expose
 option makes the split net a port of the new subcircuit as well.
 
+**The trim search picked the code at the corner.** A static trim is set once, at test, but the
+trim search picked for each mismatch sample the code nearest 100 ns at the corner's own supply
+and temperature, so trim_error left out the drift between test and use (-2.06 to +2.93 %,
+-3.43 to +3.39 % and -4.38 to +4.59 % at tt, ss_cold and ff_hot in the CI run of 5870988). It
+now runs every code at 1.8 V and 27 C (alterparam, reset, then option temp), picks the code
+nearest 100 ns there, and runs that code at the corner in a second deck of the same sample,
+which repeats it at test and must match the first deck's width. With 20 seeds a corner
+(`signoff sim signoff/pohdem.toml trim_search --corner tt,ss_cold,ff_hot -j 2`, extracted core)
+the figures are these.
+
+| corner | codes picked at test | trim_err_pct at the corner |
+|---|---|---|
+| tt | 011 in all 20 | -2.06 to +2.93 % |
+| ss_cold | 101 in 13, 100 in 7 | -3.51 to +3.65 % |
+| ff_hot | 010 in 18, 001 in 2 | -6.45 to +2.67 %, 9 of 20 under -5 % |
+
+A fast part's untrimmed width at test is 87.1 to 91.4 ns, and the codes 010 and 001 give 95.5
+to 99.3 ns and 103.8 to 108.9 ns there, so the pick can leave up to half a step of about 9 % under
+100 ns. From test to ff_hot the pulse drifts by about -2 % more, and the row fails there. This is
+the first recorded attempt, and the row stands in signoff/pending.
+
 ## Sensitivity and the model's checks
 
 **The limiter's own noise sets the sensitivity at ff_hot.** The limiter's input-referred noise
