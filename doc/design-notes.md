@@ -460,9 +460,10 @@ the figures are these.
 | ss_cold | 101 in 13, 100 in 7 | -3.51 to +3.65 % |
 | ff_hot | 010 in 18, 001 in 2 | -6.45 to +2.67 %, 9 of 20 under -5 % |
 
-A fast part's untrimmed width at test is 87.1 to 91.4 ns, and the codes 010 and 001 give 95.5
-to 99.3 ns and 103.8 to 108.9 ns there, so the pick can leave up to half a step of about 9 % under
-100 ns. From test to ff_hot the pulse drifts by about -2 % more, and the row fails there. This is
+A fast part's untrimmed width at test is 87.1 to 91.4 ns. The 18 samples that pick 010 read
+95.5 to 99.3 ns there, and 001 lies about 9 % longer, so the pick can leave up to half a step
+under 100 ns. From test to ff_hot the trimmed pulse drifts by a further -1.8 to -2.7 %, and the
+row fails there. This is
 the first recorded attempt, and the row stands in signoff/pending.
 
 ## Sensitivity and the model's checks
