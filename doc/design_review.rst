@@ -251,7 +251,8 @@ failing case, its severity, what was done about it and the test or run that now 
        accepted steps of about 1 ns in which the one-shot's latch reset itself before the
        comparator fired, because the latch's node charges lie under the default charge
        tolerance. The same settling piece on steps of at most 1 or 2 ns, or with chgtol of
-       1e-15, has no short pulse. The core keeps no state from one pulse to the next: the pulse
+       1e-15, has no short pulse, and a copy of the faded chain testbench with chgtol of 1e-15
+       read thr_err_mv = -1.19 mV at ff_hot with seed 2. The core keeps no state from one pulse to the next: the pulse
        after a 212 ns interval lies within 0.08 ns of the pulse after a 260 ns one at every
        corner with 20 seeds, also with 65 ns of recovery at ss_cold and ff_hot. The core is
        unchanged, and the chain testbench's step control stays to be mended (design notes,

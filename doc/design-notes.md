@@ -460,6 +460,9 @@ the figures are these.
 | ss_cold | 101 in 13, 100 in 7 | -3.51 to +3.65 % |
 | ff_hot | 010 in 18, 001 in 2 | -6.45 to +2.67 %, 9 of 20 under -5 % |
 
+Without mismatch (`--samples 0`) the picks are 011, 101 and 010, and the errors +0.01, -2.73 and
+-5.41 %.
+
 A fast part's untrimmed width at test is 87.1 to 91.4 ns. The 18 samples that pick 010 read
 95.5 to 99.3 ns there, and 001 lies about 9 % longer, so the pick can leave up to half a step
 under 100 ns. From test to ff_hot the trimmed pulse drifts by a further -1.8 to -2.7 %, and the
@@ -520,8 +523,8 @@ all ran on the extracted core.
 
 1. A one-shot testbench with alternating intervals (oneshot_alternate: the doubler driven by a
    2.12 MHz square wave of 45 % duty, so triggers 212 and 260 ns apart, the filter as load,
-   steps of at most 1 ns) gave a pulse after the short interval 0.020 to 0.053 ns shorter than
-   the one after the long interval at tt, 0.039 to 0.074 ns at ss_cold and 0.028 to 0.038 ns at
+   steps of at most 1 ns) gave a pulse after the short interval 0.013 to 0.053 ns shorter than
+   the one after the long interval at tt, 0.033 to 0.070 ns at ss_cold and 0.028 to 0.038 ns at
    ff_hot, over 20 seeds each (`signoff sim signoff/pohdem.toml oneshot_alternate --corner
    CORNER`). The core does not remember the interval before a pulse. The project row
    oneshot_alternate now holds this within 0.12 ns.
@@ -553,6 +556,11 @@ all ran on the extracted core.
    piece's last 1.5 us was 1.2971 V on the 10 ns steps and 1.2822 to 1.2826 V with each of these.
    The piece alone took 16.9 s on 10 ns steps, 21.5 s on 2 ns, 22.8 s on 1 ns and 28.9 s with
    chgtol = 1e-15 on a shared machine.
+6. The whole faded chain at ff_hot with seeds 1 and 2, from a copy of the chain testbench that
+   only adds chgtol = 1e-15 to its options (`signoff sim` of that copy through a configuration
+   that includes crossings/crossings.toml, outside the project), settled in four pieces each and
+   gave thr_err_mv = -1.22 and -1.19 mV, avg_err_mv = 0.66 and 0.68 mV and no bit error, against
+   -1.10 and +9.92 mV from `make chain-mismatch`. The two runs took 10.4 minutes side by side.
 
 The core is unchanged. The chain testbench (the settling pieces and the pattern run of
 benches/chain_body.spice) must bound its step or its charge tolerance so that the latch cannot
