@@ -557,8 +557,8 @@ all ran on the extracted core.
    The piece alone took 16.9 s on 10 ns steps, 21.5 s on 2 ns, 22.8 s on 1 ns and 28.9 s with
    chgtol = 1e-15 on a shared machine.
 6. The whole faded chain at ff_hot with seeds 1 and 2, from a copy of the chain testbench that
-   only adds chgtol = 1e-15 to its options (`signoff sim` of that copy through a configuration
-   that includes crossings/crossings.toml, outside the project), settled in four pieces each and
+   only adds chgtol = 1e-15 to its options (`signoff sim` of that copy through an uncommitted
+   configuration in build/ that includes crossings/crossings.toml), settled in four pieces each and
    gave thr_err_mv = -1.22 and -1.19 mV, avg_err_mv = 0.66 and 0.68 mV and no bit error, against
    -1.10 and +9.92 mV from `make chain-mismatch`. The two runs took 10.4 minutes side by side.
 
