@@ -218,6 +218,8 @@ module pohdem_ctrl (
 
     // Sample at the centre and show the sample after the boundary
     // sdata moves one clock after the boundary, so it never changes on dclk's falling edge.
+    // Sampling goes on without sync, and sdata takes the last sample as sync rises, so the
+    // first dclk rise after sync hands over the bit before it as every later one does.
     logic sample;
 
     always_ff @(posedge clk_div or negedge reset_n)
@@ -226,8 +228,8 @@ module pohdem_ctrl (
             sdata <= 1'b0;
             dclk <= 1'b0;
         end else if (!sync || lose) begin
-            sample <= 1'b0;
-            sdata <= 1'b0;
+            if (centre) sample <= level;
+            sdata <= gain ? sample : 1'b0;
             dclk <= 1'b0;
         end else begin
             if (centre) begin

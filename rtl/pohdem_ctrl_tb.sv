@@ -125,7 +125,11 @@ module pohdem_ctrl_tb;
 
     // Hold dclk and sdata low without sync
     always @(posedge dclk) check(sync === 1'b1, "dclk rose without sync");
-    always @(posedge sdata) check(sync === 1'b1, "sdata rose without sync");
+    // sdata may rise on the clock that raises sync, so look 1 ns later
+    always @(posedge sdata) begin
+        #1;
+        check(sync === 1'b1, "sdata rose without sync");
+    end
     always @(negedge sync) begin
         #1;
         check(dclk === 1'b0 && sdata === 1'b0, "dclk or sdata high after sync fell");
@@ -179,8 +183,10 @@ module pohdem_ctrl_tb;
                 search_index++;
             position = (t - bit_start_ns[search_index]) / BIT_NS;
             check(position > 0.25 && position < 0.75, "dclk rose away from the bit centre");
-            if (!have_previous) check(sdata === 1'b0, "sdata not low at the first dclk");
-            else begin
+            if (!have_previous) begin
+                check(search_index > 0 && sdata === bit_value[search_index - 1],
+                    "sdata at the first dclk not the bit before it");
+            end else begin
                 check(search_index == previous_index + 1, "dclk skipped or repeated a bit");
                 check(sdata === bit_value[previous_index], "sdata wrong");
             end
@@ -375,6 +381,27 @@ module pohdem_ctrl_tb;
         if (first + 3 < edges && sync_rises > 0)
             check(sync_rise_ns[0] > edge_ns[first + 3] && sync_rise_ns[0] < edge_ns[first + 3] + 2000.0,
                 "sync not at the third one-bit interval after arm fell");
+        check(dclk_checked >= n - 6, "too few dclk rises after sync");
+        end_case;
+    endtask
+
+    // The same packet with its preamble inverted, so that sync rises on the other polarity of
+    // edge and the first dclk after it hands over a 1 where preamble_jitter hands over a 0
+    task automatic case_preamble_inverted;
+        int n;
+        begin_case("preamble_inverted");
+        seed = 2;
+        data = 1'b1;
+        n = put_bits(0, "01010101");
+        n = put_bits(n, "11100010");
+        for (int k = 0; k < 24; k++) bit_value[n + k] = uniform() > 0.0;
+        n = n + 24;
+        acquire(6000.0);
+        check_sdata = 1'b1;
+        dclk_checked = 0;
+        send_packet(n, 0.03);
+        check_sdata = 1'b0;
+        check(sync_rises == 1 && sync_falls == 0, "sync did not rise once and stay");
         check(dclk_checked >= n - 6, "too few dclk rises after sync");
         end_case;
     endtask
@@ -744,6 +771,7 @@ module pohdem_ctrl_tb;
         case_reset;
         case_idle_rearm;
         case_preamble_jitter;
+        case_preamble_inverted;
         case_runs("runs_1_to_32", 0.0);
         case_runs("clock_plus_200ppm", 200.0);
         case_runs("clock_minus_200ppm", -200.0);

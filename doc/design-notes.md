@@ -612,7 +612,9 @@ Times are from the DATA pin. The path through the synchroniser and the filter ad
 | SDATA | one 4 MHz clock (250 ns) after DCLK falls, to the sample taken at the DCLK rise before | valid from 0.5 bit less 250 ns before each DCLK rise to 0.5 bit plus 250 ns after it |
 
 At the n-th rising edge of DCLK, SDATA holds DATA as sampled at the (n-1)-th. DCLK and SDATA are
-held low while SYNC is low, so SDATA is 0 at the first DCLK rise after SYNC.
+held low while SYNC is low. The logic samples at every recovered centre, and SDATA takes the
+last sample on the clock that raises SYNC, so the first DCLK rise after SYNC hands over the bit
+before it, as every later rise does.
 
 ### Mode changes
 
@@ -664,6 +666,7 @@ with `$fatal`, which exits 1 and prints no figure.
 | reset | ACQ low from time zero with no edge, DATA toggling | outputs known from the first clock edge on, ARM high, SYNC, SDATA and DCLK low; ARM falls 6.0 to 6.5 us after ACQ rises |
 | idle_rearm | DATA still for 100 us | ARM pulses of 3 us, the first two bits after the start arming, none inside a hold-off |
 | preamble_jitter | the chain's packet (1010 1010, 1110 0010, 24 seeded bits), edges moved up to ±3 % of a bit | SYNC on the third one-bit interval after ARM falls, no ARM pulse, SDATA right |
+| preamble_inverted | as preamble_jitter with the preamble 0101 0101 | SYNC once, SDATA right from the first DCLK after SYNC, which hands over a 1 here |
 | runs_1_to_32 | preamble, then runs of 1 to 32 equal bits, ±3 % | SYNC stays, SDATA right at every DCLK |
 | clock_plus_200ppm, clock_minus_200ppm | as runs_1_to_32 with CLK 200 ppm fast and slow | as runs_1_to_32 |
 | glitches_filtered | 400 ns pulses 0.3 bit into every other bit after SYNC | SYNC stays, SDATA right |
