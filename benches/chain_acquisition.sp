@@ -35,8 +35,8 @@ let latency = 1.2u
 compose expected values 1 0 1 0 1 1 1 0 0 0 1 0 1 0 1 0 1 1 1 0 0 0 1 0 1 0 1 0 1 1 1 0 0 0 1 0 1 0 1 0 1 1 1 0 0 0 1 0
 let bits = length(expected)
 let t_end = t_on + bits*bit_time + latency + 0.5u
-* steps up to 10 ns between edges, as in the chain testbench
-tran 2n $&t_end 0 10n
+* steps of at most 2 ns, as in the chain testbench
+tran 2n $&t_end 0 2n
 let vmid = v(vdd)[0]/2
 
 * DATA transitions, each at the time of its first sample on the new side

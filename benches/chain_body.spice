@@ -127,10 +127,10 @@ repeat 6
   alterparam sk3_0 = $sk3
   reset
   save xdut.lim_out xdut.xlim.outn xdut.xlim.avgp xdut.xlim.avgn xdut.demod xdut.xslc.thr xdut.xlpf.sk1 xdut.xlpf.sk2 xdut.xlpf.sk3
-* Steps may grow to 10 ns between edges, because the extracted core runs twice as slow as its
-* schematic. At ff_hot this moved a piece's mean of demod by 0.5 mV and the one-shot's pulse
-* by 0.04 ns, and the threshold takes the same shift.
-  tran 2n 7u 0 10n
+* Steps are held to 2 ns. With steps of up to 10 ns, the one-shot's latch reset itself within
+* one step before its comparator fired, because the latch's charges lie under the default
+* charge tolerance, and at ff_hot with mismatch every other pulse came out 10 ns short.
+  tran 2n 7u 0 2n
   meas tran m_out avg v(xdut.lim_out) from=3.5u to=7u
   meas tran m_outn avg v(xdut.xlim.outn) from=3.5u to=7u
   meas tran m_avgp avg v(xdut.xlim.avgp) from=3.5u to=7u
@@ -222,7 +222,7 @@ alterparam modulate = 1
 reset
 save v(DATA) phase xdut.demod xdut.xslc.thr xdut.lim_out xdut.xlim.outn xdut.xlim.avgp xdut.xlim.avgn i(vdd)
 let t_stop = pattern_lead + pattern_count * pattern_bit - 1.5u
-tran 2n $&t_stop 0 10n
+tran 2n $&t_stop 0 2n
 
 * supply current over the whole run
 meas tran idd avg i(vdd) from=0 to=$&t_stop

@@ -58,7 +58,7 @@ end
 * the logic's latency, so that the last data bit reaches SDATA
 save v(DATA) v(SYNC) v(SDATA) v(DCLK) v(ACQ) xdut.arm xdut.xchain.demod i(vdd)
 let t_stop = pattern_lead + (pattern_count - 1.5) * pattern_bit + 4.5u
-tran 2n $&t_stop 0 10n
+tran 2n $&t_stop 0 2n
 
 * supply current of the IP in mode 1 with IF, from the end of the holders' first ARM pulse
 let t_idd = pattern_lead + 8u

@@ -31,7 +31,7 @@ set num_threads=1
 save i(vdd)
 
 * silence from the operating point, then 16 us of IF
-tran 2n 26u 0 10n
+tran 2n 26u 0 2n
 
 * Supply current in silence from 5 us, because over the first 3 us the chain still leaves its
 * operating point and draws 2 % more at ff_hot, and with IF after its first 6 us
