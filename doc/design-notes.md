@@ -680,8 +680,9 @@ with `$fatal`, which exits 1 and prints no figure.
 | interval_window | intervals of 0.85, 1.15, 0.75 and 1.25 bit | SYNC for the first two, none for the last two |
 | timing_lost | one edge 0.4 bit late, later two within four, then an interval of 0.72 bit and good ones | the late edge moves DCLK by 0.05 to 0.15 bit, SYNC stays for one and falls for two, and rises again on the third interval after the loss |
 
-`make logic-bench` (Icarus 13.0, RTL) printed a pass for each of the 17 cases and
-`failures = 0`, in 1.2 s. Each of 27 single changes to the RTL (a window, a count, a time, the
+`make logic-bench` (Icarus 13.0, RTL) printed a pass for each of the 18 cases and
+`failures = 0`, in 1.2 s. With the first DCLK after SYNC handing over 0 (the first cut),
+preamble_inverted fails. Each of 27 single changes to the RTL (a window, a count, a time, the
 pull, the blanking, the MODE path, the reset values, the SDATA timing) was run with the
 testbench from a scratch script outside the project, and every one failed at least one case. The planted fault tests/faults/preamble_two_intervals.patch, applied
 to a copy and run with the same testbench, gave `failures = 5` in preamble_jitter,
