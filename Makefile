@@ -12,7 +12,7 @@ STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/sti
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps deps-plot model layout layout-picture chain chain-mismatch chain-long-run chain-acquisition crossings sensitivity datasheet tools-test signoff test clean \
-    logic-bench logic-lint
+    logic-bench logic-lint trim-search
 
 all: deps $(NETLISTS) $(STIMULI) layout model
 
@@ -143,6 +143,11 @@ chain-long-run: all
 chain-acquisition: all
 	signoff sim crossings/crossings.toml chain_acquisition --corner tt,ss_cold,ff_hot -j 3 \
 	    --out build/signoff/chain_acquisition
+
+# Run the trim search with its 20 mismatch seeds at every corner, outside CI
+trim-search: all
+	signoff sim crossings/trim.toml trim_search --corner tt,ss_cold,ff_hot -j 3 \
+	    --out build/signoff/trim_search
 
 # Run each block's shortest benches once at the crossings, outside CI
 CROSSINGS := ff_lowv,ss_lowrc,ff_highrc
