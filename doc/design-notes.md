@@ -739,3 +739,47 @@ the pulse on the clock it is seen, unless SYNC is high and the bit centre has no
 **A run of 32 equal bits became 33 in the testbench.** The tail of the run pattern started with
 the level of the last run, so SYNC fell, correctly, at 32.5 bits. The tail now starts with the
 other level.
+
+## Mode 1 on the whole chain
+
+The chain's mode-1 testbench (benches/chain_mode1.sp) runs the whole IP, `pohdem`, with its logic
+in Icarus through ngspice's co-simulation. The logic's bridges stand at its own pins, each
+behind a sky130_fd_sc_hd buffer from the kit's netlist (blocks/pohdem_ctrl.spice), and the
+16 MHz CLK comes from a pulse source with 2 ns edges through 200 ohm.
+
+**The co-simulation did not restart after a reset.** In a trial deck, a second `tran` after
+`reset` printed "mismatched XSPICE/co-simulator input counts: 2/0" and the logic's outputs
+stayed at 0. The mode-0 chain testbenches settle their slow nodes in pieces, each started by
+a reset, so they take the analog chain alone (`pohdem_analog`, with MODE and ARM at 0 V), and
+only the mode-1 testbench, which runs once from its operating point, takes the logic. Mode 0's
+rows do not depend on the logic, because ARM reaches only the holders, which are unbiased in
+mode 0.
+
+**The co-simulation lowered trtol for the whole circuit.** With any XSPICE device, ngspice sets
+trtol to 1 ("Reducing trtol to 1 for xspice 'A' devices"). A 16 us piece of the mode-1 run
+(6 us of silence and 10 us of IF, tt) took 125 s with it and 92 s with `set xtrtol=7`, the
+default trtol that the mode-0 chain testbenches run at. The testbench sets xtrtol to 7.
+
+**The clock's edges double the time points.** The same 16 us piece took 47 s with CLK held low
+and 92 s with it running, with 10,400 and 19,700 time points, because every CLK edge through
+its input buffer sets small steps for the whole circuit. Edges of 8 ns at the source, or
+100 fF on the buffer's output, did not help (19,700 and 26,500 points). Steps held to 2 ns
+cost 2 % on this run (104 s against 102 s), because the clock's edges already hold them short.
+
+**A threshold band at the logic's inputs doubled its clock.** With in_low and in_high of 0.8 and
+1.0 V, an adc_bridge gives an unknown state while its input crosses, and Icarus counted 0 to x
+to 1 as two rising edges. Each adc_bridge of the logic has one threshold, VDD/2.
+
+**The first DCLK after SYNC handed over 0.** The logic held SDATA at 0 until SYNC and moved it
+only at bit boundaries after, so the first rising edge of DCLK after SYNC carried 0 whatever the
+bit before it was. SDATA now takes the last sample on the clock that raises SYNC, and the
+logic's testbench has a case with the preamble inverted, which fails on the first cut.
+
+**One run with the logic took 17 minutes.** Before the rows were set, `signoff sim
+signoff/pohdem.toml chain_mode1 --corner tt` ran the whole 148 us (6 us of silence, 18 bits,
+4.5 us of tail) with the logic from rtl/pohdem_ctrl.sv at the three carrier offsets side by side
+in 17 min 12 s wall and 50 CPU-minutes, with three other workers on the machine, on steps of
+up to 10 ns and with xtrtol at 7 (212,000 time points). ARM fell 6.21 us after ACQ rose and the
+supply current was 224.2 uA. The slicer then still had no holders, so DATA did not follow the
+packet. A first run with the logic's inputs on a threshold band and trtol at 1 had taken
+24 min 40 s.
