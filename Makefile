@@ -8,11 +8,12 @@ XSCHEM_HOME := $(or $(HOME),/tmp)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/stim/chain_acquisition.spice \
-    build/stim/chain_long_run.spice build/stim/chain_mode1.spice
+    build/stim/chain_long_run.spice build/stim/chain_mode1.spice build/stim/chain_mode1_long.spice \
+    build/stim/holder_mid.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps deps-plot model layout layout-picture chain chain-mismatch chain-long-run chain-acquisition crossings sensitivity datasheet tools-test signoff test clean \
-    logic-bench logic-lint trim-search
+    logic-bench logic-lint trim-search chain-mode1-long holder-mismatch
 
 all: deps $(NETLISTS) $(STIMULI) layout model
 
@@ -74,6 +75,12 @@ build/stim/chain_2mv.spice: tools/gfsk.tcl
 build/stim/chain_6mv_faded.spice: tools/gfsk.tcl
 	tclsh tools/gfsk.tcl -fade 1 -out $@
 
+# One-shot pulse train for the holders: the end of a 1010 preamble (ARM falls in its first
+# bit), then demod held inward of the valley and then inward of the peak for the droop
+build/stim/holder_mid.spice: tools/pulsetrain.tcl
+	tclsh tools/pulsetrain.tcl -segments "1 12e-6 -1 8.333333e-6 1 8.333333e-6 0.55 6.333333e-6 -0.55 20e-6" \
+	    -start -13e-6 -end 30e-6 -out $@
+
 # Preamble, ten zeros, then 0101, for the adaptive threshold's longest run
 build/stim/chain_long_run.spice: tools/gfsk.tcl
 	tclsh tools/gfsk.tcl -bits 1010000000000101 -out $@
@@ -83,6 +90,10 @@ build/stim/chain_long_run.spice: tools/gfsk.tcl
 # the silence of benches/chain_mode1.sp (t_on).
 build/stim/chain_mode1.spice: tools/gfsk.tcl
 	tclsh tools/gfsk.tcl -bits 101010101110001000 -lead 6e-6 -tail 1e-6 -out $@
+
+# Mode 1 with sixteen equal ones after the preamble, then a zero and two guard bits
+build/stim/chain_mode1_long.spice: tools/gfsk.tcl
+	tclsh tools/gfsk.tcl -bits 101010101111111111111111000 -lead 6e-6 -tail 1e-6 -out $@
 
 # The lead is the silence of benches/chain_acquisition.sp (t_on)
 build/stim/chain_acquisition.spice: tools/gfsk.tcl
@@ -139,6 +150,12 @@ chain-long-run: all
 	signoff sim crossings/crossings.toml chain_long_run --corner ff_hot -j 1 --out build/signoff/chain_long_run
 	@cat build/signoff/chain_long_run/spec/chain_long_run/ff_hot/post.log
 
+# Run mode 1 with sixteen equal ones at the fast corner, 85 C and 1.62 V, outside CI
+chain-mode1-long: all
+	signoff sim crossings/crossings.toml chain_mode1_long --corner ff_lowv -j 1 \
+	    --out build/signoff/chain_mode1_long
+	@cat build/signoff/chain_mode1_long/spec/chain_mode1_long/ff_lowv/post.log
+
 # Run the chain from silence into 48 bits at each corner, outside CI
 chain-acquisition: all
 	signoff sim crossings/crossings.toml chain_acquisition --corner tt,ss_cold,ff_hot -j 3 \
@@ -148,6 +165,11 @@ chain-acquisition: all
 trim-search: all
 	signoff sim crossings/trim.toml trim_search --corner tt,ss_cold,ff_hot -j 3 \
 	    --out build/signoff/trim_search
+
+# Run the holders' bench with 20 mismatch seeds at each corner, outside CI
+holder-mismatch: all
+	signoff sim crossings/holders.toml holder_mid --corner tt,ss_cold,ff_hot --samples 20 -j 3 \
+	    --out build/signoff/holder_mismatch
 
 # Run each block's shortest benches once at the crossings, outside CI
 CROSSINGS := ff_lowv,ss_lowrc,ff_highrc

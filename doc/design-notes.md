@@ -25,8 +25,8 @@ mean of 3.3 Mohm and 20 pF followed the first half of bit 0 by 1.7 to 2.0 mV at 
 (schematic core) and by 2.2 mV at ff_hot. Runs of the lead and four bits at ff_hot (extracted
 core) gave thr_err_mv of -3.27 mV at 2 mV and -3.15 mV with the fade, of which about 1 mV had
 built up over the lead, where the first bit's Gaussian edge already lowers demod by up to
-15 mV. The mean is now three sections of 1.65 Mohm with 5, 5 and 10 pF. Its main pole stays at
-65 us, and a new level reaches the threshold with zero slope, so the first half of bit 0 moves
+15 mV. The mean is now three sections of 1.65 Mohm with 5, 5 and 10 pF. Its time to 63 % of a step
+stays near 65 us by hand, and a new level reaches the threshold with zero slope, so the first half of bit 0 moves
 it by under 0.1 mV. The results below are from whole chain runs with the extracted core.
 
 | bench | corner | thr_err_mv | thr_lead_err_mv | avg_err_mv | latency | bit errors | idd |
@@ -36,8 +36,9 @@ it by under 0.1 mV. The results below are from whole chain runs with the extract
 | chain_2mv | ff_hot | -1.403 | -1.385 | 0.530 | 1.744 us | 0 | 257.8 uA |
 | chain_6mv_faded | ff_hot | -0.939 | -0.923 | 0.505 | 1.763 us | 0 | 256.1 uA |
 
-The slower rise lengthens the time to 63 % of a step (tau_us of slicer_hyst) to 75.2, 88.9
-and 61.0 us at tt, ss_cold and ff_hot, and the hysteresis is unchanged (14.9, 13.5 and 12.0 mV).
+The slower rise lengthens the time to 63 % of a step to 75.0, 89.6 and 60.8 us at tt, ss_cold
+and ff_hot (model bench; slicer_hyst's tau_us, with the latch kick below, read 75.2, 88.9 and
+61.0 us), and the hysteresis is unchanged (14.9, 13.5 and 12.0 mV).
 
 **The larger slicer pair cost filter phase margin.** Its gate loads demod, and the margin fell
 from 77 to 66 degrees at typical. This was kept, because the lowest margin anywhere is 62
@@ -783,3 +784,53 @@ up to 10 ns and with xtrtol at 7 (212,000 time points). ARM fell 6.21 us after A
 supply current was 224.2 uA. The slicer then still had no holders, so DATA did not follow the
 packet. A first run with the logic's inputs on a threshold band and trtol at 1 had taken
 24 min 40 s.
+
+## Holders
+
+The peak and valley holders (cells/hold_peak.sch, cells/hold_valley.sch) are current-output
+OTAs whose output branch is the one-way device onto about 11 pF of cap_mim_m3_1 (74 by 74 um).
+A five-transistor pair on demod and on the hold node feeds two mirrors: the demod side's current,
+through an NMOS mirror, pulls on the one-way device's diode, and the hold side's current pushes
+against it, so the one-way device conducts only while demod lies beyond the hold node. In ARM a
+second pair of mirror branches drives the reset device the other way, and both carry a standing
+current, so the holder follows demod both ways. A droop current of about 0.5 nA from the
+reference (cells/hold_bias.sch) pulls each hold node toward demod. The midpoint
+(cells/hold_mid.sch) is a unity-gain amplifier with two input pairs, one on each hold node, so
+that the hold nodes carry gates only, and thr_mux puts the RC mean or the midpoint on the
+comparator's threshold gate. In mode 0 the holders' bias and their header switch are off.
+
+**Five units of one-way device attacked in up to 1.6 us.** With the one-way devices five times
+their diodes, holder_attack read 1.17 and 1.64 us at tt for the peak and the valley on a 70 mV
+step at 0.6 V (the first bench placed its low level at 0.33 VDD) against 1 us. The hold node
+first slewed at 0.14 V/us and then closed the last 20 mV with a time constant of 0.44 us, the
+loop's small-signal bandwidth at 11 pF. Ten units halve that time constant and double the slew.
+
+**Ten units and a larger pair left 36 to 54 degrees in ARM.** A first try also made the input
+pair and the PMOS mirrors four times larger (W/L kept) to cut the holders' offset, and
+holder_pm read 36.3 to 50.9 degrees in ARM (60 needed), because the loop's internal mirror poles
+fell as its gain rose. With the first-cut pair, ten one-way units alone gave 55 degrees at tt.
+The NMOS mirror of the demod side, four fingers of 1/4 um at 0.4 uA, held the lowest internal
+pole; at 0.5/2 um (W/L kept) holder_pm read 62.2 to 74.5 degrees in ARM at every corner. The
+peak holder's extra ARM branch went from 0.2 to 0.4 of the demod current, for 1 degree more.
+
+**The bench's low level lay under demod's range at ss_cold.** At 0.33 VDD (0.53 V at 1.62 V) the
+valley's step ended at 0.47 V, where the NMOS pair's tail leaves saturation, and the valley never
+got there. Demod's range with IF is 0.60 to 1.45 V (the architecture's table), so holder_attack and
+holder_pm now sit at 0.67 V, whose valley step ends at 0.60 V, and at 0.70 VDD.
+
+**The midpoint had 31 to 35 degrees.** Its Miller nulling resistor of L = 130 um placed the zero
+above the output pole. L = 320 places it under the crossover: 70.1 to 98.0 degrees.
+
+**Five reset units left an idle capture in ARM at ss_cold under mismatch.** holder_mid's 20 seeds at
+ss_cold gave five seeds in which the peak holder, coming down from VDD on its reset device, was
+still 33 mV above demod and falling at the end of the 3 us ARM pulse. Eight reset units clear the same
+seed in 2.07 us and leave the peak holder 62.0 to 63.7 degrees in ARM; ten left 60.4.
+
+**The holders' offsets are not budgeted.** holder_pm prints each holder's offset at its operating
+point: the peak holds 9.8 mV above demod and the valley 6.7 mV below at tt in hold (13.5 and
+6.2 mV at ff_hot), because the NMOS mirror at L = 2 um has a larger drain-voltage error than the
+10 % wide hold-side mirror was set to cancel. Under mismatch the peak's distance to demod's
+extreme spreads with a sigma of 11 to 14 mV over 20 seeds (holder_mid, inward_peak_w2). The
+midpoint carries half the difference of the two offsets into the threshold, on top of
+holder_mid_error. The architecture budgets the midpoint alone; the holders' offset is listed as
+open in doc/design_review.rst.
