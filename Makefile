@@ -13,7 +13,7 @@ STIMULI := build/stim/chain_2mv.spice build/stim/chain_6mv_faded.spice build/sti
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps deps-plot model layout layout-picture chain chain-mismatch chain-long-run chain-acquisition crossings sensitivity datasheet tools-test signoff test clean \
-    logic-bench logic-lint trim-search chain-mode1-long holder-mismatch
+    logic-bench logic-lint trim-search chain-mode1-long holder-mismatch oneshot-alternate
 
 all: deps $(NETLISTS) $(STIMULI) layout model
 
@@ -170,6 +170,12 @@ trim-search: all
 holder-mismatch: all
 	signoff sim crossings/holders.toml holder_mid --corner tt,ss_cold,ff_hot --samples 20 -j 3 \
 	    --out build/signoff/holder_mismatch
+
+# Run the one-shot under alternating trigger spacing with 20 mismatch seeds at each corner,
+# outside CI
+oneshot-alternate: all
+	signoff sim crossings/alternate.toml oneshot_alternate --corner tt,ss_cold,ff_hot --samples 20 \
+	    -j 3 --out build/signoff/oneshot_alternate
 
 # Run each block's shortest benches once at the crossings, outside CI
 CROSSINGS := ff_lowv,ss_lowrc,ff_highrc

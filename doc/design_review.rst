@@ -6,7 +6,10 @@ finding below was worked through on a concrete case. A second round of cases cam
 from reading the plan, and each was then run on the blocks as built. The cases T1 to T8 came
 from reading the netlists and testbenches of the built chain, some with a simulation, and V1 to
 V3 from reading the drawn core's layout script, its extracted netlist and the benches, with four
-runs of the one-shot on the extracted core. The table keeps the
+runs of the one-shot on the extracted core. X1 to X5 came from reading the plan of mode 1, its
+carrier-offset cancellation and fast acquisition, against the built design, and Y1 to Y5 from
+reading the model, its bench, the trim search and the documents. Z1 and Z2 came up while mode 1
+was built. The table keeps the
 failing case, its severity, what was done about it and the test or run that now covers it.
 
 .. list-table::
@@ -74,8 +77,8 @@ failing case, its severity, what was done about it and the test or run that now 
      - An adaptive threshold with a 40 us time constant moves 46 to 55 % of half the eye over
        a 3-bit run.
      - minor
-     - A main pole of 65 us nominal (three RC sections of 1.65 Mohm with 5, 5 and 10 pF),
-       whose step reaches 63 % in 61 to 89 us over corners.
+     - Three RC sections of 1.65 Mohm with 5, 5 and 10 pF, whose step reaches 63 % in 60.8 to
+       89.6 us over the corners (model bench).
      - row chain_faded_6mv at every corner
    * - S1
      - Below pnp turn-on the threshold op-amp sees equal currents in equal resistors, so its
@@ -224,12 +227,13 @@ failing case, its severity, what was done about it and the test or run that now 
      - project rows vth_pm_extracted and ref_loop_margin_extracted (every corner)
    * - V2
      - After silence the IP decides right only after 233, 392 and 167 us (tt, ss_cold, ff_hot),
-       because demod idles near VDD and the threshold mean travels from there with a main pole
-       of 61 to 89 us.
+       because demod idles near VDD and the threshold mean travels from there, reaching 63 %
+       of a step in 60.8 to 89.6 us (model bench).
      - serious for a receiver, outside the specification
-     - None in the circuit yet. The datasheet gives the acquisition time at each corner and the
-       preamble that a receiver must send. A fast-acquisition mode comes after the
-       specification is built.
+     - Mode 0 unchanged. The datasheet gives the acquisition time at each corner and the
+       preamble that a receiver must send. Mode 1 (MODE high) replaces the mean by the midpoint
+       of the peak and valley holders, armed by the logic, and raises SYNC within the 8-bit
+       preamble (chain_mode1).
      - project row acquisition_pattern (make chain-acquisition, outside CI), listed as missed at
        ss_cold in signoff/pending
    * - V3
@@ -255,7 +259,109 @@ failing case, its severity, what was done about it and the test or run that now 
        read thr_err_mv = -1.19 mV at ff_hot with seed 2. The core keeps no state from one pulse to the next: the pulse
        after a 212 ns interval lies within 0.08 ns of the pulse after a 260 ns one at every
        corner with 20 seeds, also with 65 ns of recovery at ss_cold and ff_hot. The core is
-       unchanged, and the chain testbench's step control stays to be mended (design notes,
-       Chain settling under mismatch).
-     - project row oneshot_alternate (every corner, 20 seeds); make chain-mismatch (thr_err_mv
-       at ff_hot, seed 2), listed open in signoff/pending
+       unchanged. The chain testbenches now hold their steps to 2 ns, and the faded chain at
+       ff_hot with seeds 1 and 2 read thr_err_mv of -1.26 to -1.17 mV and 0 bit errors
+       (`signoff sim crossings/crossings.toml chain_6mv_faded --corner ff_hot --samples 2`,
+       2026-12-24, extracted core).
+     - project row oneshot_alternate (make oneshot-alternate, outside CI, every corner, 20
+       seeds); make chain-mismatch (thr_err_mv at ff_hot, seeds 1 and 2)
+   * - X1
+     - Noise before a packet fills the holders with its extremes and DATA keeps toggling, so the
+       1.5-bit watchdog never fires and SYNC never rises; with SYNC high and DATA stopped, SYNC
+       never falls.
+     - serious
+     - While SYNC is low, the logic also pulses ARM after every interval outside one bit ±20 %,
+       with a two-bit hold-off, and SYNC falls after 32 bits without an edge (rtl/pohdem_ctrl.sv).
+     - logic_bench cases noise_then_packet and data_stops (failures = 0); the model's
+       noise-then-packet record is not built yet (listed in signoff/pending)
+   * - X2
+     - An OTA with an output pole driving a one-way device onto 10 pF is two integrators with
+       about 4 degrees of margin, and a 1 us re-arm at 70 mV/us cannot clear an idle capture.
+     - serious
+     - Each holder is a current-output OTA whose output branch is the one-way device, so the
+       hold node is the loop's only high-impedance node; the follow rate in ARM is 0.36 V/us or
+       more and re-arm pulses last 3 us. holder_pm reads at least 62.0 degrees in ARM and in hold
+       over the three corners, and an idle capture clears in 2.1 to 2.4 us without mismatch.
+     - project rows holder_pm and holder_recovery (every corner), holder_recovery_mismatch
+       (make holder-mismatch, 20 seeds); chain_mode1
+   * - X3
+     - A droop of 0.2 mV/us moves the midpoint 13 mV over a 16-bit run at ff and 1.62 V, and an
+       LVT one-way device leaks as much as the droop at ff_hot.
+     - serious
+     - Droop of about 0.5 nA on 11 pF from the reference, 0.03 to 0.08 mV/us, and long
+       standard-Vt one-way devices whose gates go to the rail when off; droop measured with
+       demod on both sides of each holder.
+     - project rows holder_droop (every corner) and holder_droop_mismatch (make
+       holder-mismatch); make chain-mode1-long (16 ones at ff_lowv, 85 C and 1.62 V)
+   * - X4
+     - The 12-bit pattern cannot raise SYNC, and SYNC and SDATA were held at tt only.
+     - serious
+     - One chain run a corner in mode 1 from silence, ACQ and the IF together, an 8-bit preamble
+       and 8 data bits, carrier offsets 0, -50 and +50 kHz at tt, ss_cold and ff_hot.
+     - project rows chain_mode1_bits, chain_mode1_sdata, chain_mode1_sync and chain_mode1_arm at
+       each corner
+   * - X5
+     - Mode 1 adds about 40 minutes of CI on 8 cores by estimate.
+     - serious
+     - Three chain runs with the logic, one a corner; the reversed-device fault reruns only the
+       12 us holder_attack bench; holder benches of 30 us or less; the holders' 60 mismatch runs
+       and the trim search run outside CI (make holder-mismatch, make trim-search).
+     - the CI time written in the README
+   * - Y1
+     - The PRBS rows were labelled 2 mV with no noise while the bench drives 10 mV, and a
+       noiseless model ignores amplitude.
+     - serious
+     - The model bench labels the rows as run (10 mV, noiseless, threshold settled on the offset
+       carrier) and prints two mode-0 records at 2 mV with the limiter's noise from `.noise`,
+       started from a threshold settled at 2.000 MHz: 0 and 0 errors at tt. The mode-1 records
+       come with the model's mode 1.
+     - model bench figures prbs_noisy_errors_p20k and prbs_noisy_errors_m20k (printed, no row)
+   * - Y2
+     - The trim code was chosen at the operating corner, where a static trim is set once at test.
+     - serious
+     - tools/trim_search.tcl picks the code nearest 100 ns at 1.8 V and 27 C in the same sample and
+       measures it at the corner. trim_error then reads -2.06 to +2.93 %, -3.51 to +3.65 % and
+       -6.45 to +2.67 % at tt, ss_cold and ff_hot (±5 %): missed at ff_hot, where a fast part
+       picks 010 at test, up to half a step under 100 ns, and drifts about -2 % to ff_hot.
+     - project row trim_error (make trim-search, outside CI), listed as missed in signoff/pending
+   * - Y3
+     - The headline claimed 2 mV over -40 to 85 C, while the sensitivity estimate needs 2.31 mV at
+       ff_hot for an error rate of 1e-3.
+     - serious
+     - The README's and the datasheet's first paragraphs say that 2 mV is error-free on the
+       noiseless 12-bit pattern, and give the noise-based estimate and the acquisition time
+       beside it.
+     - README.md and doc/datasheet.md
+   * - Y4
+     - Figures disagreed between the README, the datasheet and the design notes.
+     - serious
+     - One source per figure: block currents from one run, the threshold's 63 % step time from
+       the model bench, the latency row's text from the CI run, and the trigger width from the
+       model bench.
+     - README.md, doc/datasheet.md, signoff/pohdem.toml
+   * - Y5
+     - Every other one-shot pulse fell from 87.7 to 77.6 ns at ff_hot with mismatch seed 2.
+     - serious until explained
+     - The cause is the chain testbench's step control, not the core (W1). The bench
+       oneshot_alternate alternates trigger spacings of 212 and 260 ns; the largest difference
+       of successive widths is -0.053, -0.070 and -0.038 ns over 20 seeds at tt, ss_cold and
+       ff_hot. The core is unchanged.
+     - project row oneshot_alternate (make oneshot-alternate, outside CI, every corner, 20 seeds)
+   * - Z1
+     - The holders' own offsets move the mode-1 threshold: at tt the peak holds 9.8 mV above
+       demod and the valley 6.7 mV below, and under mismatch the peak's distance to demod's
+       extreme spreads with a sigma of 11 to 14 mV over 20 seeds. The midpoint carries half the
+       difference into the threshold.
+     - serious for mode 1 at 2 mV under mismatch
+     - None yet. The architecture budgets the midpoint alone (within 3 mV). Larger pairs and
+       mirrors cut the spread but cost phase margin in ARM (design notes, Holders); a holder
+       with its offset stored in ARM is the candidate.
+     - holder_pm prints the offsets; chain_mode1 is not run under mismatch
+   * - Z2
+     - The one-shot core's layout script still places its wiring with a channel router and a
+       trunk placer of its own, where the project's layout rule asks for tracks assigned by
+       hand.
+     - serious for the layout method, none in the extracted figures
+     - None yet; the redraw of the core with hand-assigned tracks comes with the next drawn
+       blocks (V3).
+     - the core's SIGNOFF PASS (signoff/oneshot_core.toml)

@@ -528,7 +528,8 @@ all ran on the extracted core.
    the one after the long interval at tt, 0.033 to 0.070 ns at ss_cold and 0.028 to 0.038 ns at
    ff_hot, over 20 seeds each (`signoff sim signoff/pohdem.toml oneshot_alternate --corner
    CORNER`). The core does not remember the interval before a pulse. The project row
-   oneshot_alternate now holds this within 0.12 ns.
+   oneshot_alternate now holds this within 0.12 ns, run outside CI by `make oneshot-alternate`
+   (crossings/alternate.toml) to keep CI near its 30 minutes.
 2. The same testbench with 65 ns between the nominal pulse and the next trigger (`--at
    high=152n` at ff_hot, `--at high=177n` at ss_cold, 60 ns after the widest samples) gave
    0.030 to 0.043 ns and 0.055 to 0.080 ns. The ramp's discharge and the comparator's recovery
@@ -810,8 +811,7 @@ pair and the PMOS mirrors four times larger (W/L kept) to cut the holders' offse
 holder_pm read 36.3 to 50.9 degrees in ARM (60 needed), because the loop's internal mirror poles
 fell as its gain rose. With the first-cut pair, ten one-way units alone gave 55 degrees at tt.
 The NMOS mirror of the demod side, four fingers of 1/4 um at 0.4 uA, held the lowest internal
-pole; at 0.5/2 um (W/L kept) holder_pm read 62.2 to 74.5 degrees in ARM at every corner. The
-peak holder's extra ARM branch went from 0.2 to 0.4 of the demod current, for 1 degree more.
+pole; at 0.5/2 um (W/L kept) holder_pm read 62.2 to 74.5 degrees in ARM at every corner.
 
 **The bench's low level lay under demod's range at ss_cold.** At 0.33 VDD (0.53 V at 1.62 V) the
 valley's step ended at 0.47 V, where the NMOS pair's tail leaves saturation, and the valley never
@@ -824,7 +824,11 @@ above the output pole. L = 320 places it under the crossover: 70.1 to 98.0 degre
 **Five reset units left an idle capture in ARM at ss_cold under mismatch.** holder_mid's 20 seeds at
 ss_cold gave five seeds in which the peak holder, coming down from VDD on its reset device, was
 still 33 mV above demod and falling at the end of the 3 us ARM pulse. Eight reset units clear the same
-seed in 2.07 us and leave the peak holder 62.0 to 63.7 degrees in ARM; ten left 60.4.
+seed in 2.07 us and leave the peak holder 62.0 to 63.7 degrees in ARM; ten left 60.4. The
+peak holder's extra ARM branch had been raised from 0.2 to 0.4 of the demod current for 1 degree
+more; with eight reset units it then drew up to 10.18 uA in ARM at ff_hot over 20 seeds (10 uA
+budget). Back at 0.2 it drew 0.37 uA less on the seed tried, but left 59.9 degrees in ARM at
+ss_cold, so it stays at 0.4, and the current in ARM under mismatch at ff_hot is listed as missed.
 
 **The holders' offsets are not budgeted.** holder_pm prints each holder's offset at its operating
 point: the peak holds 9.8 mV above demod and the valley 6.7 mV below at tt in hold (13.5 and
