@@ -281,7 +281,8 @@ failing case, its severity, what was done about it and the test or run that now 
      - Each holder is a current-output OTA whose output branch is the one-way device, so the
        hold node is the loop's only high-impedance node; the follow rate in ARM is 0.36 V/us or
        more and re-arm pulses last 3 us. holder_pm reads at least 62.0 degrees in ARM and in hold
-       over the three corners, and an idle capture clears in 2.1 to 2.4 us without mismatch.
+       over the three corners, and an idle capture clears in 0.96 to 1.55 us without mismatch
+       and in at most 2.07 us over 20 seeds.
      - project rows holder_pm and holder_recovery (every corner), holder_recovery_mismatch
        (make holder-mismatch, 20 seeds); chain_mode1
    * - X3

@@ -786,6 +786,15 @@ supply current was 224.2 uA. The slicer then still had no holders, so DATA did n
 packet. A first run with the logic's inputs on a threshold band and trtol at 1 had taken
 24 min 40 s.
 
+**With the holders, each corner took 25 to 29 minutes.** `signoff sim signoff/pohdem.toml
+chain_mode1 --corner X --at offset=Y` at the three corners side by side, with four other runs
+on the machine, on steps of at most 2 ns: ss_cold (-50 kHz) ended after 25 min 29 s, tt (0) and
+ff_hot (+50 kHz) after about 29 minutes. Every corner gave 0 bit errors and 0 SDATA errors,
+SYNC 44.7 us after the IF started (ARM fell 6.21 us after ACQ rose), and a least decision margin over the data bits of 21.2, 14.4 and 18.4 mV at
+tt, ss_cold and ff_hot, against half hysteresis of about 7.5, 6.8 and 6.0 mV. The IP drew 230.0,
+203.4 and 264.5 uA, 5 to 7 uA above mode 0. The first-cut holders (five one-way and five reset
+units) had given the same bits, SYNC and a margin of 20.4 mV at tt.
+
 ## Holders
 
 The peak and valley holders (cells/hold_peak.sch, cells/hold_valley.sch) are current-output
