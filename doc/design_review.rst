@@ -293,7 +293,9 @@ failing case, its severity, what was done about it and the test or run that now 
        standard-Vt one-way devices whose gates go to the rail when off; droop measured with
        demod on both sides of each holder.
      - project rows holder_droop (every corner) and holder_droop_mismatch (make
-       holder-mismatch); make chain-mode1-long (16 ones at ff_lowv, 85 C and 1.62 V)
+       holder-mismatch, 0.034 to 0.064 mV/us); make chain-mode1-long (16 ones at ff_lowv, 85 C
+       and 1.62 V: 0 bit errors, but 11.68 mV of overdrive against 12.02 mV, listed in
+       signoff/pending)
    * - X4
      - The 12-bit pattern cannot raise SYNC, and SYNC and SDATA were held at tt only.
      - serious

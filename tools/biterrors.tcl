@@ -204,31 +204,40 @@ proc biterrors::count {pattern points latency threshold {first 0} {last -1}} {
         latencies $timed latency $median]
 }
 
-proc biterrors::main {arguments} {
-    set options [dict create -stimulus {} -data {} -latency {} -vdd {} -first 0 -last end]
+# Flag and value pairs over the defaults, -vdd from signoff's SIGNOFF_VDD where it is set.
+# Every option must end with a value, and -latency and -vdd must be numbers. The checkers of
+# SYNC and SDATA take their options the same way.
+proc biterrors::options {defaults arguments} {
+    set options $defaults
     if {[info exists ::env(SIGNOFF_VDD)]} {
         dict set options -vdd $::env(SIGNOFF_VDD)
     }
+    if {[llength $arguments] % 2} {
+        error "option [lindex $arguments end] has no value"
+    }
+    foreach {flag value} $arguments {
+        if {![dict exists $options $flag]} {
+            error "unknown option $flag"
+        }
+        dict set options $flag $value
+    }
+    dict for {flag value} $options {
+        if {$value eq ""} {
+            error "$flag is not given"
+        }
+    }
+    foreach flag {-latency -vdd} {
+        if {![finite [dict get $options $flag]]} {
+            error "$flag must be a number"
+        }
+    }
+    return $options
+}
+
+proc biterrors::main {arguments} {
     if {[catch {
-        if {[llength $arguments] % 2} {
-            error "option [lindex $arguments end] has no value"
-        }
-        foreach {flag value} $arguments {
-            if {![dict exists $options $flag]} {
-                error "unknown option $flag"
-            }
-            dict set options $flag $value
-        }
-        dict for {flag value} $options {
-            if {$value eq ""} {
-                error "$flag is not given"
-            }
-        }
-        foreach flag {-latency -vdd} {
-            if {![finite [dict get $options $flag]]} {
-                error "$flag must be a number"
-            }
-        }
+        set options [options [dict create -stimulus {} -data {} -latency {} -vdd {} -first 0 \
+            -last end] $arguments]
         set first [dict get $options -first]
         set last [dict get $options -last]
         foreach flag {-first -last} value [list $first $last] {

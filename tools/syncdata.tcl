@@ -81,30 +81,9 @@ proc syncdata::check {pattern sync dclk sdata latency threshold first last} {
 }
 
 proc syncdata::main {arguments} {
-    set options [dict create -stimulus {} -sync {} -dclk {} -sdata {} -latency {} -vdd {} -first {} -last {}]
-    if {[info exists ::env(SIGNOFF_VDD)]} {
-        dict set options -vdd $::env(SIGNOFF_VDD)
-    }
     if {[catch {
-        if {[llength $arguments] % 2} {
-            error "option [lindex $arguments end] has no value"
-        }
-        foreach {flag value} $arguments {
-            if {![dict exists $options $flag]} {
-                error "unknown option $flag"
-            }
-            dict set options $flag $value
-        }
-        dict for {flag value} $options {
-            if {$value eq ""} {
-                error "$flag is not given"
-            }
-        }
-        foreach flag {-latency -vdd} {
-            if {![biterrors::finite [dict get $options $flag]]} {
-                error "$flag must be a number"
-            }
-        }
+        set options [biterrors::options [dict create -stimulus {} -sync {} -dclk {} -sdata {} \
+            -latency {} -vdd {} -first {} -last {}] $arguments]
         foreach flag {-first -last} {
             set value [dict get $options $flag]
             if {![string is entier -strict $value] || $value < 0} {

@@ -847,3 +847,13 @@ extreme spreads with a sigma of 11 to 14 mV over 20 seeds (holder_mid, inward_pe
 midpoint carries half the difference of the two offsets into the threshold, on top of
 holder_mid_error. The architecture budgets the midpoint alone; the holders' offset is listed as
 open in doc/design_review.rst.
+
+**Sixteen equal ones at ff_lowv left 11.68 mV of overdrive.** `make chain-mode1-long` (the
+whole IP in mode 1 with its logic, the preamble, sixteen ones, a zero and two guard bits, at ff,
+85 C and 1.62 V, 44 minutes on one core with other runs on the machine) received every bit, SDATA
+handed over every bit, and SYNC rose 44.46 us after the IF. The least overdrive over the judged
+bits, threshold less demod toward each bit's level over the middle half of the bit, was
+11.68 mV, under the 12.02 mV that the architecture asks for (twice the half-hysteresis of
+slicer_hyst at ff_lowv). Over the 133 us run the far holder droops toward demod (0.044 to
+0.064 mV/us at ff_hot over 20 seeds, holder_mid), which moves the midpoint by half as much, by
+hand 3 to 4 mV. The item is listed in signoff/pending, first recorded attempt.
