@@ -100,12 +100,12 @@ C {devices/lab_pin.sym} 1480 600 0 0 {name=l54 lab=b}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l55 lab=d}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l56 lab=VDD}
 T {Pushes the hold-side current into d} 1440 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=M15 L=2 W=3 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=M15 L=2 W=2.5 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l57 lab=d1}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l58 lab=na}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l60 lab=VSS}
-T {Pulls 1.2 of the demod current out of d in ARM} 1940 650 0 0 0.2 0.2 {}
+T {Pulls 1.0 of the demod current out of d in ARM: the one-way and the reset device then carry about 0.3 uA each at balance; 1.2 drew 0.34 to 0.39 uA more in ARM, and up to 10.18 uA for the whole set at ff_hot under mismatch} 1940 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M16 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l61 lab=d}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l62 lab=ARM}

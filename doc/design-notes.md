@@ -837,7 +837,10 @@ seed in 2.07 us and leave the peak holder 62.0 to 63.7 degrees in ARM; ten left 
 peak holder's extra ARM branch had been raised from 0.2 to 0.4 of the demod current for 1 degree
 more; with eight reset units it then drew up to 10.18 uA in ARM at ff_hot over 20 seeds (10 uA
 budget). Back at 0.2 it drew 0.37 uA less on the seed tried, but left 59.9 degrees in ARM at
-ss_cold, so it stays at 0.4, and the current in ARM under mismatch at ff_hot is listed as missed.
+ss_cold, so it stays at 0.4. The valley holder's ARM branch had 1.2 of the demod current where
+its margin had 8 degrees to spare; at 1.0 both of its output devices carry about 0.3 uA in ARM in
+place of 0.57 uA, the set draws 0.34 to 0.39 uA less in ARM, at most 9.76 uA at ff_hot over 20
+seeds, and the valley keeps 66.4 degrees in ARM.
 
 **The holders' offsets are not budgeted.** holder_pm prints each holder's offset at its operating
 point: the peak holds 9.8 mV above demod and the valley 6.7 mV below at tt in hold (13.5 and
