@@ -1,7 +1,6 @@
 One-shot pulse width drift
 .include blocks/oneshot_core.spice
 .include blocks/lpf.spice
-.include blocks/slicer.spice
 
 VDD VDD 0 {vdd}
 VHALF half 0 {vdd/2}
@@ -16,11 +15,16 @@ Xdrive sq 0 0 VDD VDD sqb sky130_fd_sc_hd__inv_2
 Xdbl VDD 0 sqb trig ibdbl doubler
 CWT trig 0 10f
 
-* next stages: the filter, its slicer and the DATA load
+* next stages: the filter, the slicer's comparator against a held threshold on the core's
+* slicer bias, and the DATA load. The slicer's mode-1 holders, unbiased in mode 0, are left
+* out: with them every operating point at ss_cold ended in NaN. Their gates add about 10 fF to
+* demod, which the pulse width does not see.
 Xlpf VDD 0 pulse_b demod iblpf lpf
-Xslc VDD 0 demod data ibslc 0 0 slicer
+VTHR thr 0 {0.6*vdd}
+Xcmp VDD 0 thr demod data ibslc allstot_comp
 Xload data 0 0 VDD VDD datab sky130_fd_sc_hd__inv_2
 CLW pulse_b 0 20f
+
 
 * the limiter's bias input mirror
 XLIM iblim iblim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
