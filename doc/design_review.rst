@@ -8,7 +8,7 @@ from reading the netlists and testbenches of the built chain, some with a simula
 V3 from reading the drawn core's layout script, its extracted netlist and the benches, with four
 runs of the one-shot on the extracted core. X1 to X5 came from reading the plan of mode 1, its
 carrier-offset cancellation and fast acquisition, against the built design, and Y1 to Y5 from
-reading the model, its bench, the trim search and the documents. Z1 and Z2 came up while mode 1
+reading the model, its bench, the trim search and the documents. Z1 to Z3 came up while mode 1
 was built. The table keeps the
 failing case, its severity, what was done about it and the test or run that now covers it.
 
@@ -368,3 +368,14 @@ failing case, its severity, what was done about it and the test or run that now 
      - None yet; the redraw of the core with hand-assigned tracks comes with the next drawn
        blocks (V3).
      - the core's SIGNOFF PASS (signoff/oneshot_core.toml)
+   * - Z3
+     - With the holders inside the slicer, the drift bench found no operating point at ss_cold:
+       every node ended in NaN, in mode 0, where the holders are unbiased.
+     - serious for the bench, none in the circuit's function
+     - The drift bench loads the filter with the slicer's comparator against a held threshold
+       on the core's slicer bias, since its figure is the pulse width; the chain testbenches and
+       the filter and slicer benches keep the whole slicer and ran at ss_cold. Switches at the
+       droop gates, `.nodeset`, `.ic` and other solver settings did not help (design notes,
+       Holders).
+     - rows oneshot_drift and oneshot_drift_extracted (every corner); chain_2mv, chain_6mv_faded,
+       chain_silence, holder_mid at ss_cold

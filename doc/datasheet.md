@@ -1,9 +1,14 @@
 # Pohdem GFSK demodulator
 
 Pohdem recovers 120 kbps GFSK data at ±100 kHz deviation from the single-ended 2 MHz IF of a
-433 MHz receiver. It works down to 2 mV peak of IF at 1.62 to 1.98 V and -40 to 85 C, draws
-about 225 uA at 1.8 V, and needs no clock and no quadrature channel. It is built on SKY130 from
-the kit's devices alone.
+433 MHz receiver, at 1.62 to 1.98 V and -40 to 85 C, draws about 225 uA at 1.8 V, and needs no
+quadrature channel. It is built on SKY130 from the kit's devices alone. At 2 mV peak of IF it
+receives the noiseless 12-bit test pattern without error at every corner (chain_2mv, extracted
+core). With the limiter's own noise the model estimates a bit-error rate of 1e-3 at 0.89, 0.34
+and 2.31 mV at tt, ss_cold and ff_hot (Sensitivity), so plan for 2.5 mV at 85 C on the fast
+corner. After the IF turns on, mode 0 decides right after 167 to 392 us (Acquisition after
+silence); mode 1, with a 16 MHz clock, raises SYNC 44.5 to 44.7 us after the IF, within an 8-bit
+preamble (Mode 1).
 
 The IP counts zero crossings. A limiter squares the IF, a frequency doubler turns each edge into
 a trigger, and a one-shot turns each trigger into a pulse of fixed width τ. The filter's input,
@@ -36,6 +41,17 @@ IF_IN ──►[LIM]── lim_out ──►[DBL]── trig ──►[ONE-SHOT 
 | IF_IN | analog in | 2 MHz IF, 2 mV peak and up, capacitively coupled on chip so that any DC level is accepted; characterised from a 1 kohm source |
 | TRIM2, TRIM1, TRIM0 | static CMOS in | charging current I = Iu·(8 + code), code 0 to 7; 011 is the untrimmed default |
 | DATA | CMOS out | 1 for an IF above the carrier; characterised with a sky130_fd_sc_hd__inv_2 load |
+| MODE | static CMOS in | 0: threshold from the RC mean of demod (default); 1: threshold from the midpoint of the peak and valley holders, armed by the logic |
+| ACQ | CMOS in | mode 1: high while a packet is expected; low resets the logic and holds ARM high, and ARM stays high for 6 us after ACQ rises |
+| CLK | CMOS in | mode 1: 16 MHz ±200 ppm, divided by four inside |
+| SYNC | CMOS out | mode 1: high once three consecutive intervals of one bit ±20 % came after ARM fell; low on ACQ low, when two of the last four intervals are off the bit grid, or after 32 bits without an edge |
+| SDATA | CMOS out | mode 1: at each rising edge of DCLK, DATA as sampled at the rise before it (one bit late); low while SYNC is low |
+| DCLK | CMOS out | mode 1: recovered 120 kHz bit clock, rising at the bit centre; low while SYNC is low |
+
+Every output is characterised with a sky130_fd_sc_hd__inv_2 load. The logic reads DATA alone,
+so in mode 0 too SYNC, SDATA and DCLK follow the packet while CLK runs and ACQ is high, by
+design; the mode-0 chain testbenches run the analog chain without the logic. With ACQ low it holds ARM high, which reaches nothing but the
+holders, unbiased in mode 0.
 
 ## Using the IP
 
@@ -44,14 +60,21 @@ limiter nulls its own offset through an RC mean of its outputs, so no external b
 Hold the trim pins at the code of the trim table below, or at 011 untrimmed. DATA is a rail to
 rail CMOS output for one standard-cell input.
 
-The slicer's threshold is the RC mean of demod, so the IP needs a preamble before it decides
-right after the IF is turned on (Acquisition after silence). Inside a packet the threshold
-follows slow offsets of the carrier, such as ±20 kHz, and holds through runs of equal bits
-(Runs of equal bits).
+In mode 0 the slicer's threshold is the RC mean of demod, so the IP needs a preamble before it
+decides right after the IF is turned on (Acquisition after silence). Inside a packet the
+threshold follows slow offsets of the carrier, such as ±20 kHz, and holds through runs of equal
+bits (Runs of equal bits).
+
+In mode 1 raise MODE, run CLK, and raise ACQ when the IF comes on (or before). The logic holds
+the holders in ARM for 6 us, then lets them catch the preamble's extremes, and raises SYNC on the
+third interval of one bit; read SDATA at each rising edge of DCLK from then on. Send at least an
+8-bit 1010 preamble. Mode 1 is characterised so far on the whole chain at three corners and on
+the holder benches (Mode 1); its model, its flow and its limits on long runs and noise are not
+characterised yet.
 
 ## Electrical characteristics
 
-Every figure below is from the CI run of commit 5870988 on 2026-12-24 (`signoff run
+Every figure below is from the CI run of commit c28989c on 2026-12-24 (`signoff run
 signoff/pohdem.toml`, ngspice 45 on the kit's models), unless its source says otherwise. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
 85 C, low R and C). A range is the worst over the row's supplies, temperatures or mismatch
@@ -63,19 +86,19 @@ layout, the other blocks on their schematics; "schematic" means the bench holds 
 | bit errors, 12-bit pattern | 2 mV peak IF | 0 | 0 | 0 | 0 | extracted |
 | bit errors, 12-bit pattern | 6 mV peak, 50 % fade at 36 kHz | 0 | 0 | 0 | 0 | extracted |
 | supply current | 2 mV pattern | at most 650 uA | 224.5 uA | 198.5 uA | 257.8 uA | extracted |
-| idle current against current with IF | no IF | at most 1.05 | 1.017 | 1.005 | 1.031 | extracted |
-| DATA latency after a bit boundary | 2 mV, median | 0.7 to 2.7 us | 2.08 us | 2.17 us | 1.74 us | extracted |
+| idle current against current with IF | no IF | at most 1.05 | 1.014 | 1.005 | 1.014 | extracted |
+| DATA latency after a bit boundary | 2 mV, median | 0.7 to 2.7 us | 2.08 us | 2.23 us | 1.78 us | extracted |
 | pulse width, untrimmed | 1.8 V, 27 C | | 100.0 ns | 112.2 ns | 89.0 ns | extracted |
-| pulse width drift, untrimmed | 1.62 to 1.98 V, -40 to 85 C | ±10 % | -2.11 to +1.08 % | -2.77 to +1.37 % | -1.85 to +0.87 % | extracted |
+| pulse width drift, untrimmed | 1.62 to 1.98 V, -40 to 85 C | ±10 % | -2.10 to +1.09 % | -2.75 to +1.41 % | -1.85 to +0.87 % | extracted |
 | pulse width, untrimmed, 20 mismatch seeds | corner's own supply and temperature | 73 to 137 ns | 97.9 to 102.9 ns | 109.2 to 116.8 ns | 85.8 to 89.2 ns | extracted |
-| trimmed width error, 20 mismatch seeds | code nearest 100 ns | ±5 % | -2.06 to +2.93 % | -3.43 to +3.39 % | -4.38 to +4.59 % | extracted |
+| trimmed width error, 20 mismatch seeds | code nearest 100 ns at 1.8 V, 27 C, measured at the corner (`make trim-search`) | ±5 % | -2.06 to +2.93 % | -3.51 to +3.65 % | -6.45 to +2.67 % (missed) | extracted |
 | discriminator gain, transistors | 1.9 and 2.1 MHz, 10 mV | | 35.9 mV/100 kHz | 36.3 mV/100 kHz | 34.5 mV/100 kHz | extracted |
-| discriminator gain, model against transistors | | ±10 % | +0.20 % | +0.21 % | +0.10 % | model |
+| discriminator gain, model against transistors | | ±10 % | +0.20 % | +0.18 % | +0.19 % | model |
 | 2000-bit PRBS-9, ±20 kHz IF offset | 2 mV, no noise | 0 errors | 0 | 0 | 0 | model |
 | limiter duty cycle, 20 mismatch seeds | 6 mV, 2 MHz | 45 to 55 % | 48.45 to 50.71 % | 47.82 to 50.53 % | 48.87 to 50.82 % | schematic |
 | limiter duty settling | 2 to 500 mV | at most 5 us | 1.02 us | 0.53 us | 1.02 us | schematic |
 | filter corner | | | 400.5 kHz | 335.3 kHz | 492.8 kHz | schematic |
-| filter op-amp phase margin | in its network | at least 50 deg | 66.5 deg | 70.6 deg | 64.0 deg | schematic |
+| filter op-amp phase margin | in its network | at least 50 deg | 69.7 deg | 73.6 deg | 67.0 deg | schematic |
 | threshold op-amp phase margin | in its loop | at least 50 deg | 85.5 deg | 90.1 deg | 81.6 deg | extracted |
 | limiter offset loop phase margin | at rest | at least 50 deg | 75.6 deg | 68.1 deg | 80.7 deg | schematic |
 | limiter common-mode loop phase margin | at rest | at least 50 deg | 96.4 deg | 97.0 deg | 97.0 deg | schematic |
@@ -95,14 +118,15 @@ of rows, with the project's own, is in the README (Results).
 
 | block | current at tt | from |
 |---|---|---|
-| limiter (LIM) | 85 to 95 uA | limiter_duty, 20 seeds, schematic |
+| limiter (LIM) | 85.0 to 94.9 uA | limiter_duty, 20 seeds, schematic |
 | doubler (DBL) | 3.0 to 3.2 uA | limiter_duty, 20 seeds, schematic |
-| one-shot core with reference and threshold | about 81 uA | oneshot_drift less the filter, doubler and slicer that it drives, extracted core |
-| filter (LPF) | 45 uA | lpf_range, schematic |
-| slicer (SLC) | 6 uA | slicer_hyst, schematic |
+| one-shot core with reference and threshold | about 83 uA | oneshot_drift (137.1 uA) less the filter, doubler and slicer comparator that it drives, extracted core |
+| filter (LPF) | 45.2 uA | lpf_range, schematic |
+| slicer (SLC), mode 0 | 6.0 uA | slicer_hyst, schematic |
 | whole chain, 2 mV pattern | 224.5 uA | chain_2mv, extracted core |
 
-The block figures are from the CI run of commit 8856ca6 on 2026-12-23 (README, Results), at tt.
+The block figures are from the CI run of commit c28989c on 2026-12-24 (README, Results), at tt,
+the same run as the README's. The mode-1 holders add 5.3 uA in hold and 7.7 uA in ARM (Mode 1).
 
 ## Pulse width and trim
 
@@ -111,26 +135,33 @@ and temperature range at each process corner.
 
 ![Pulse width against temperature](plots/pulse_width.png)
 
-The trim table gives the pulse width at every code, nominal (no mismatch), at each corner's own
-supply and temperature, from one run of the trim_search bench a corner (`signoff sim
-signoff/pohdem.toml trim_search --corner X --samples 0`, 2026-12-24, extracted core). The
-comparator and latch delay of about 12 ns does not scale with the code, so the steps are uneven.
+A part is trimmed once, at test, at 1.8 V and 27 C. The trim table gives the pulse width at
+every code there, nominal (no mismatch), for each process corner, and the error of the code
+nearest 100 ns when the part then runs at the corner's own supply and temperature, from one run
+of the trim search a corner (`signoff sim crossings/trim.toml trim_search --corner X --samples
+0`, 2026-12-24, extracted core). The comparator and latch delay of about 12 ns does not scale
+with the code, so the steps are uneven.
 
-| code | tt (1.8 V, 27 C) | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 85 C) |
+| code | tt process, 1.8 V, 27 C | ss process, 1.8 V, 27 C | ff process, 1.8 V, 27 C |
 |---|---|---|---|
-| 000 | 132.55 ns | 148.72 ns | 114.22 ns |
-| 001 | 119.36 ns | 133.95 ns | 103.44 ns |
-| 010 | 108.75 ns | 122.04 ns | 94.59 ns |
-| 011 (default) | 100.01 ns | 112.25 ns | 87.32 ns |
-| 100 | 92.66 ns | 104.20 ns | 80.71 ns |
-| 101 | 86.53 ns | 97.27 ns | 75.68 ns |
-| 110 | 81.18 ns | 91.27 ns | 71.23 ns |
-| 111 | 76.57 ns | 86.07 ns | 67.37 ns |
-| best code, its error | 011, +0.01 % | 101, -2.73 % | 001, +3.45 % |
+| 000 | 132.55 ns | 149.10 ns | 117.39 ns |
+| 001 | 119.37 ns | 134.16 ns | 105.92 ns |
+| 010 | 108.76 ns | 122.09 ns | 96.63 ns |
+| 011 (default) | 100.01 ns | 112.24 ns | 88.96 ns |
+| 100 | 92.66 ns | 103.99 ns | 82.40 ns |
+| 101 | 86.53 ns | 97.02 ns | 77.06 ns |
+| 110 | 81.18 ns | 90.96 ns | 72.39 ns |
+| 111 | 76.57 ns | 85.73 ns | 68.33 ns |
+| code nearest 100 ns | 011 | 101 | 010 |
+| its error at tt, ss_cold, ff_hot | +0.01 % | -2.73 % | -5.41 % |
 
-To trim a part, measure its pulse width (or the mean of demod at a known IF) at code 011 and
-choose the code nearest 100 ns. With 20 fixed mismatch seeds at each corner the trimmed width
-stays within 4.6 % of 100 ns (row trim_error, Electrical characteristics).
+To trim a part, measure its pulse width (or the mean of demod at a known IF) at code 011 at
+1.8 V and 27 C and choose the code nearest 100 ns. With 20 fixed mismatch seeds at each corner
+the trimmed width then lies within -2.06 to +2.93 % of 100 ns at tt and -3.51 to +3.65 % at
+ss_cold, and at -6.45 to +2.67 % at ff_hot, outside the ±5 % that the project holds (`make
+trim-search`, 2026-12-24, extracted core; listed in signoff/pending). A fast part picks 010 at
+test, up to half a step of about 9 % under 100 ns, and its width falls by about 2 % more from
+1.8 V and 27 C to 1.98 V and 85 C.
 
 ## Discriminator and model
 
@@ -221,7 +252,7 @@ core) and 6.15 mV in the model (mean of five seeds, 5.40 to 6.65 mV), a ratio of
 ## Acquisition after silence
 
 Without IF, demod idles near VDD, and the threshold mean must travel from there to the level of
-demod with IF, with a main pole of 61 to 89 us over the corners. From the start of the IF after
+demod with IF, and it reaches 63 % of a step in 60.8 to 89.6 us over the corners (model bench). From the start of the IF after
 6 us of silence, the first bit after which every bit was right came at these times (`make
 chain-acquisition`, 2026-12-23, extracted core, 2 mV pattern repeated four times):
 
@@ -279,9 +310,59 @@ ICDREC, Vietnam National University Ho Chi Minh City) from a 130 nm process at 3
 | capacitors | the published process's | cap_mim_m3_1 | the kit's capacitor; the ramp uses 1.0 pF, and the filter and threshold mean use MIM arrays |
 | resistors | the published process's | res_high_po_0p35 units | the kit's resistor. res_xhigh_po loses its temperature coefficient in ngspice and can give a false operating point, and ratioed resistors are built from equal units because each segment carries contact resistance |
 | limiter | a comparator whose RC mean sets its threshold | a chain of gain stages and a comparator, whose averaged outputs drive a small correction pair in the first stage | feeding the mean back through the input resistors left 13 to 45 degrees of phase margin at rest |
-| adaptive threshold | an RC mean | three RC sections with a 65 us main pole | a single section followed the first half of a bit by 2.2 mV at ff_hot |
+| adaptive threshold | an RC mean | three RC sections, 63 % of a step in 75.0 us at tt | a single section followed the first half of a bit by 2.2 mV at ff_hot |
+
+## Mode 1
+
+Mode 1 replaces the RC mean by the midpoint of a peak and a valley holder. Each holder is a
+current-output OTA whose output branch is a one-way device onto about 11 pF; while ARM is high a
+reset device makes it follow demod both ways, and after ARM a droop of about 0.5 nA lets it
+forget a noise peak. The logic, `pohdem_ctrl`, holds ARM high while ACQ is low and for 6 us
+after ACQ rises, pulses it for 3 us while SYNC is low whenever DATA has not changed for 1.5
+bits or an interval falls outside one bit ±20 %, raises SYNC on three consecutive intervals of
+one bit, and recovers the bit clock.
+
+The figures so far, without mismatch unless a row says so. chain_mode1, holder_attack and
+holder_pm are from the CI run of commit c28989c (2026-12-24; chain_mode1 with the one-shot core
+extracted),
+and holder_mid is `signoff sim crossings/holders.toml holder_mid --corner X --samples 20`
+(2026-12-24, schematics; its mismatch rows are `make holder-mismatch`, outside CI).
+
+| characteristic | condition | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| bit errors, data bits after an 8-bit preamble | 2 mV, no settled start, carrier offset 0 / -50 / +50 kHz | 0 | 0 | 0 | 0 | chain_mode1, extracted |
+| SDATA errors at DCLK rises | as above | 0 | 0 | 0 | 0 | chain_mode1, extracted |
+| SYNC after the IF starts | as above, ACQ with the IF | at most 70 us | 44.71 us | 44.46 us | 44.46 us | chain_mode1, extracted |
+| ARM fall after ACQ rises | | 5.5 to 6.5 us | 6.21 us | 6.21 us | 6.21 us | chain_mode1, extracted |
+| least decision margin over the data bits | threshold less demod toward each bit | | 21.0 mV | 12.4 mV | 18.5 mV | chain_mode1, extracted |
+| DATA latency after a bit boundary | median | | 2.05 us | 2.32 us | 1.68 us | chain_mode1, extracted |
+| sixteen equal ones: bit errors, least overdrive | ff, 85 C, 1.62 V (ff_lowv), carrier offset 0 | 0; twice the half-hysteresis, 12.02 mV | | | 0; 11.68 mV (missed) | `make chain-mode1-long`, 2026-12-24, extracted |
+| supply current, mode 1 with IF | whole IP with its logic's buffers | | 230.0 uA | 203.4 uA | 264.5 uA | chain_mode1, extracted |
+| holder attack, 70 mV step | within 5 mV, demod at 0.67 V and 0.70 VDD | at most 1 us | 0.55 us | 0.85 us | 0.52 us | holder_attack, schematic |
+| holder and midpoint loop phase margin | ARM and hold | at least 60 deg | 63.5 deg | 62.9 deg | 62.0 deg | holder_pm, schematic |
+| holder offset in hold, peak and valley | demod at 0.67 V | | +9.8, -6.7 mV | +3.4, -8.0 mV | +13.5, -6.2 mV | holder_pm, schematic |
+| recovery from an idle capture at VDD | one 3 us ARM pulse, 20 mismatch seeds | at most 3 us | 0.93 to 1.66 us | 1.02 to 2.07 us | 0.88 to 1.39 us | holder_mid, schematic |
+| droop toward demod | 20 mismatch seeds | 0.03 to 0.08 mV/us | 0.041 to 0.048 | 0.034 to 0.044 | 0.045 to 0.063 | holder_mid, schematic |
+| midpoint less (peak + valley)/2 | 20 mismatch seeds | ±3 mV | -2.54 to +1.75 mV | -2.63 to +1.83 mV | -2.46 to +1.67 mV | holder_mid, schematic |
+| holders' current, mode 1 | in hold, in ARM | at most 10 uA | 5.29, 7.71 uA | 4.69, 6.34 uA | 5.97, 9.02 uA | holder_mid, schematic |
+| holders' current, mode 1, 20 mismatch seeds | worst, in ARM | at most 10 uA | 8.45 uA | 7.08 uA | 9.76 uA | holder_mid, schematic |
+| holders' current, mode 0 | unbiased | under 0.1 uA | 0.2 nA | 0.1 nA | 8.8 nA | holder_mid, schematic |
+
+The whole chain ran with its logic in Icarus through ngspice's d_cosim, the logic's pins behind
+sky130_fd_sc_hd buffers from the kit's netlist and CLK from a source with 2 ns edges. One run of
+the 148 us packet took 25 to 29 minutes on one core, with seven runs sharing the 8-core machine. Mode 1's model, its error rate against amplitude
+and noise, its longest run of equal bits on the model, and the logic's place and route are not
+characterised yet.
 
 ## Logic
 
-Pohdem has no clocked logic. The trim pins are static, so the IP has no logic testbench, no
-Icarus reset test and no OpenROAD flow.
+`pohdem_ctrl` (rtl/pohdem_ctrl.sv) is synthesisable SystemVerilog with 45 flip-flops: CLK is
+divided by four and the rest runs at 4 MHz, 33.3 clocks a bit. ACQ low resets it (asynchronous
+assertion, release through two flip-flops), and DATA enters through a two-flop synchroniser and
+a glitch filter. Its self-checking Icarus testbench (`make logic-bench`, command bench
+logic_bench) runs 18 cases, among them preamble edges with ±3 % jitter, runs of 1 to 32 bits,
+CLK 200 ppm off, noise-like intervals, ACQ dropped mid-packet, DATA stopping with SYNC high,
+MODE changed mid-packet and a reset test that fails on any unknown output, and printed
+failures = 0 (`make logic-bench`, 2026-12-24). Its timing from DATA
+to the outputs is in the design notes (Logic, Timing of the outputs). It has no OpenROAD flow
+yet.
