@@ -10,7 +10,8 @@ Holders' attack on a 70 mV step of demod, in mode 1
 .param edge = 10n
 
 .include blocks/slicer.spice
-.csparam supply = {vdd}
+.csparam low_level = {low}
+.csparam high_level = {high}
 
 VDD VDD 0 {vdd}
 VDRV vdrv 0 {vdd}
@@ -38,14 +39,14 @@ tran 2n 26u 0 2n
 
 * attack: from the step's start until the holder lies within 5 mV of the new level. A holder
 * that never gets there reads 1000 us.
-let low = 0.67
-let high = 0.70 * supply
-foreach base low high
-  if $base = low
-    let level = low
+foreach index 1 2
+  if $index = 1
+    set base = low
+    let level = low_level
     let t_up = 5u
   else
-    let level = high
+    set base = high
+    let level = high_level
     let t_up = 18u
   end
   let t_down = t_up + 4u

@@ -67,7 +67,9 @@ tran 5n 30u
 * 0.3 us of the ARM pulse (its offset and its lag behind demod, which still moves), the last
 * time it crosses that band. A gap that moved by more than 10 mV from the 0.3 us before has
 * not settled, and reads 1000 us: a holder still slewing at 0.3 V/us moves 90 mV in 0.3 us,
-* while the lag behind demod here changed by up to 6 mV (ss_cold).
+* while the lag behind demod here changed by up to 6 mV (ss_cold). A gap over 60 mV at the end
+* has not recovered either, however still it is: a holder that came down too slowly or not at
+* all (its gap here spread over -19 to +33 mV with 20 mismatch seeds).
 let peak_gap = v(xslc.peak) - v(demod)
 let valley_gap = v(xslc.valley) - v(demod)
 meas tran peak_end avg peak_gap from=2.69u to=2.99u
@@ -80,10 +82,10 @@ let t_peak = 1000e-6
 let t_valley = 1000e-6
 meas tran t_peak when peak_gap=$&peak_band fall=last from=0 to=2.99u
 meas tran t_valley when valley_gap=$&valley_band fall=last from=0 to=2.99u
-if abs(peak_end - peak_late) > 0.01
+if abs(peak_end - peak_late) > 0.01 or abs(peak_end) > 0.06
   let t_peak = 1000e-6
 end
-if abs(valley_end - valley_late) > 0.01
+if abs(valley_end - valley_late) > 0.01 or abs(valley_end) > 0.06
   let t_valley = 1000e-6
 end
 let recovery_peak = t_peak * 1e6

@@ -25,7 +25,6 @@ Xcmp VDD 0 thr demod data ibslc allstot_comp
 Xload data 0 0 VDD VDD datab sky130_fd_sc_hd__inv_2
 CLW pulse_b 0 20f
 
-
 * the limiter's bias input mirror
 XLIM iblim iblim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
