@@ -9,7 +9,7 @@ V3 from reading the drawn core's layout script, its extracted netlist and the be
 runs of the one-shot on the extracted core. X1 to X5 came from reading the plan of mode 1, its
 carrier-offset cancellation and fast acquisition, against the built design, and Y1 to Y5 from
 reading the model, its bench, the trim search and the documents. Z1 to Z3 came up while mode 1
-was built. The table keeps the
+was built, and Z4 from reading the documents against chain_mode1's stimulus. The table keeps the
 failing case, its severity, what was done about it and the test or run that now covers it.
 
 .. list-table::
@@ -379,3 +379,9 @@ failing case, its severity, what was done about it and the test or run that now 
        Holders).
      - rows oneshot_drift and oneshot_drift_extracted (every corner); chain_2mv, chain_6mv_faded,
        chain_silence, holder_mid at ss_cold
+   * - Z4
+     - An unmodulated IF ahead of the preamble delays SYNC toward the preamble's end; the
+       documents gave mode 1's SYNC time without that condition.
+     - minor
+     - README and datasheet state the condition.
+     - chain_mode1

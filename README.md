@@ -7,8 +7,8 @@ every corner from -40 to 85 C (chain_2mv, extracted core). With the limiter's ow
 model estimates a bit-error rate of 1e-3 at 0.89, 0.34 and 2.31 mV peak at tt, ss_cold and
 ff_hot (`make sensitivity`, model with noise from `.noise`), so at 85 C on the fast corner 2 mV
 gives about 3e-3. After the IF turns on, the default mode 0 decides right after 167 to 392 us
-(`make chain-acquisition`); mode 1 raises SYNC 44.5 to 44.7 us after the IF, within its 8-bit
-preamble (chain_mode1).
+(`make chain-acquisition`); mode 1 raises SYNC 44.5 to 44.7 us after the IF when ACQ rises as
+the IF and its preamble start, within its 8-bit preamble (chain_mode1).
 
 On a fresh machine two commands do all the set-up and the work, as root:
 
@@ -208,12 +208,12 @@ slicer at DATA 0 as the chain testbench does).
 ### Mode 1
 
 In mode 1 (MODE high) the whole IP runs with its logic: chain_mode1 drives 6 us of silence, then
-ACQ and a 2 mV IF through 1 kohm together, an 8-bit 1010 preamble and the data 1110 0010, with
-no settled start, the carrier offset 0 at tt, -50 kHz at ss_cold and +50 kHz at ff_hot. The
-logic runs in Icarus through ngspice's d_cosim behind sky130_fd_sc_hd buffers. The holder
-benches drive the filter, the holders, the midpoint and the comparator with a one-shot pulse
-train (holder_mid), a 70 mV step of demod (holder_attack), or break each loop at its hold node
-(holder_pm). These rows are the project's own, from the same CI run.
+ACQ and a 2 mV IF through 1 kohm together, the IF starting with an 8-bit 1010 preamble and the
+data 1110 0010, with no settled start, the carrier offset 0 at tt, -50 kHz at ss_cold and
++50 kHz at ff_hot. The logic runs in Icarus through ngspice's d_cosim behind sky130_fd_sc_hd
+buffers. The holder benches drive the filter, the holders, the midpoint and the comparator with
+a one-shot pulse train (holder_mid), a 70 mV step of demod (holder_attack), or break each loop
+at its hold node (holder_pm). These rows are the project's own, from the same CI run.
 
 | row | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
@@ -311,10 +311,12 @@ The commands besides `make chain` and `make test`:
 | `make datasheet` | the runs behind the datasheet's plots and the model checks, then redraws doc/plots (installs gnuplot-nox), outside CI |
 
 The stimulus is written by `tools/gfsk.tcl` (GFSK with BT = 0.5, 5 us of unmodulated IF, then the
-preamble 1010 and the data 1110 0010, with an optional 50 % fade at 36 kHz). `tools/biterrors.tcl`
-counts a bit error for each bit sampled wrong at bit centre plus 1.2 us, and for each DATA
-transition beyond the pattern's own, counted from the end of the lead to the end of the run. It
-prints the median latency of the DATA edges against the pattern's.
+preamble 1010 and the data 1110 0010, with an optional 50 % fade at 36 kHz). The 5 us of
+unmodulated IF is the mode-0 benches' lead; chain_mode1 has silence in its place and starts the
+IF with the first preamble bit. `tools/biterrors.tcl` counts a bit error for each bit sampled
+wrong at bit centre plus 1.2 us, and for each DATA transition beyond the pattern's own, counted
+from the end of the lead to the end of the run. It prints the median latency of the DATA edges
+against the pattern's.
 
 ## Open items
 

@@ -7,8 +7,8 @@ receives the noiseless 12-bit test pattern without error at every corner (chain_
 core). With the limiter's own noise the model estimates a bit-error rate of 1e-3 at 0.89, 0.34
 and 2.31 mV at tt, ss_cold and ff_hot (Sensitivity), so plan for 2.5 mV at 85 C on the fast
 corner. After the IF turns on, mode 0 decides right after 167 to 392 us (Acquisition after
-silence); mode 1, with a 16 MHz clock, raises SYNC 44.5 to 44.7 us after the IF, within an 8-bit
-preamble (Mode 1).
+silence); mode 1, with a 16 MHz clock, raises SYNC 44.5 to 44.7 us after the IF when ACQ rises as
+the IF and its preamble start, within an 8-bit preamble (Mode 1).
 
 The IP counts zero crossings. A limiter squares the IF, a frequency doubler turns each edge into
 a trigger, and a one-shot turns each trigger into a pulse of fixed width τ. The filter's input,
@@ -65,9 +65,10 @@ decides right after the IF is turned on (Acquisition after silence). Inside a pa
 threshold follows slow offsets of the carrier, such as ±20 kHz, and holds through runs of equal
 bits (Runs of equal bits).
 
-In mode 1 raise MODE, run CLK, and raise ACQ when the IF comes on (or before). The logic holds
-the holders in ARM for 6 us, then lets them catch the preamble's extremes, and raises SYNC on the
-third interval of one bit; read SDATA at each rising edge of DCLK from then on. Send at least an
+In mode 1 raise MODE, run CLK, and raise ACQ as the preamble starts. An unmodulated IF ahead
+of the preamble delays SYNC toward the end of an 8-bit preamble. The logic holds the holders in
+ARM for 6 us, then lets them catch the preamble's extremes, and raises SYNC on the third
+interval of one bit; read SDATA at each rising edge of DCLK from then on. Send at least an
 8-bit 1010 preamble. Mode 1 is characterised so far on the whole chain at three corners and on
 the holder benches (Mode 1); its model, its flow and its limits on long runs and noise are not
 characterised yet.
@@ -332,7 +333,7 @@ and holder_mid is `signoff sim crossings/holders.toml holder_mid --corner X --sa
 |---|---|---|---|---|---|---|
 | bit errors, data bits after an 8-bit preamble | 2 mV, no settled start, carrier offset 0 / -50 / +50 kHz | 0 | 0 | 0 | 0 | chain_mode1, extracted |
 | SDATA errors at DCLK rises | as above | 0 | 0 | 0 | 0 | chain_mode1, extracted |
-| SYNC after the IF starts | as above, ACQ with the IF | at most 70 us | 44.71 us | 44.46 us | 44.46 us | chain_mode1, extracted |
+| SYNC after the IF starts | as above, ACQ with the IF, the IF starting with the first preamble bit | at most 70 us | 44.71 us | 44.46 us | 44.46 us | chain_mode1, extracted |
 | ARM fall after ACQ rises | | 5.5 to 6.5 us | 6.21 us | 6.21 us | 6.21 us | chain_mode1, extracted |
 | least decision margin over the data bits | threshold less demod toward each bit | | 21.0 mV | 12.4 mV | 18.5 mV | chain_mode1, extracted |
 | DATA latency after a bit boundary | median | | 2.05 us | 2.32 us | 1.68 us | chain_mode1, extracted |
