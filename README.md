@@ -312,11 +312,12 @@ The commands besides `make chain` and `make test`:
 
 The stimulus is written by `tools/gfsk.tcl` (GFSK with BT = 0.5, 5 us of unmodulated IF, then the
 preamble 1010 and the data 1110 0010, with an optional 50 % fade at 36 kHz). The 5 us of
-unmodulated IF is the mode-0 benches' lead; chain_mode1 has silence in its place and starts the
-IF with the first preamble bit. `tools/biterrors.tcl` counts a bit error for each bit sampled
-wrong at bit centre plus 1.2 us, and for each DATA transition beyond the pattern's own, counted
-from the end of the lead to the end of the run. It prints the median latency of the DATA edges
-against the pattern's.
+unmodulated IF is the lead of the mode-0 benches that start with the IF on (chain_2mv,
+chain_6mv_faded, chain_long_run, chain_noise); chain_acquisition and chain_mode1 have 6 us of
+silence in its place and start the IF with the first preamble bit. `tools/biterrors.tcl` counts
+a bit error for each bit sampled wrong at bit centre plus 1.2 us, and for each DATA transition
+beyond the pattern's own, counted from the end of the lead to the end of the run. It prints the
+median latency of the DATA edges against the pattern's.
 
 ## Open items
 
